@@ -1,0 +1,10 @@
+* lo source: 2.5 GHz from two 50 ohm halves, 300 mV peak each for 600 mVp differential at the
+* pins. loamp=0 holds both pins at dc through the same resistors.
+
+.param flo=2.5e9
+.param vlo={0.3*loamp}
+
+vlop lemfp 0 dc 0 sin(0 {vlo} {flo})
+vlon lemfn 0 dc 0 sin(0 {-vlo} {flo})
+rlp lemfp lop 50
+rln lemfn lon 50

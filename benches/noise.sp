@@ -1,0 +1,30 @@
+* petfold double-sideband noise figure, an estimate from .noise with the switches held
+.param vemf=0 lohold=1.08
+.include benches/match.inc
+
+* blocks instanced one by one, because the lo buffer cannot hold the switches still
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vpd pd 0 0
+xbiasn vdd 0 en pd vbn petfold_biasn
+xbiasp vdd 0 en pd vbp petfold_biasp
+xcore vdd 0 rfp rfn vbn vbp logp logn outp outn v1p v1n petfold_core
+xifbuf vdd 0 outp outn ifp ifn vbn en pd petfold_ifbuf
+rload ifp ifn 1k
+cloadp ifp 0 2p
+cloadn ifn 0 2p
+
+* lohold is the typical VLOH with the LO running
+vhold logp 0 {lohold}
+vopen logn 0 0
+
+.control
+set num_threads=1
+noise v(ifp,ifn) vrfp lin 1 2.51e9 2.51e9 1
+setplot noise1
+print all > noise_rf.txt
+noise v(ifp,ifn) vrfp lin 1 10e6 10e6 1
+setplot noise2
+print all > noise_if.txt
+.endc
+.end

@@ -1,0 +1,232 @@
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+MIN_POINTS = 16
+STEPS_PER_PERIOD = 8
+
+COLUMNS = {
+    "gain": ("ifp", "ifn", "emfp", "emfn"),
+    "offset": ("ifp", "ifn", "lkp", "lkn"),
+    "quad": ("outp", "outn", "logp", "logn", "supply"),
+}
+
+WINDOWS = {"gain": 100e-9, "offset": 10e-9, "quad": 10e-9}
+MIN_PHASES = 3
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def column_name(token):
+    name = token.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def read_record(path, names):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        raise MeasurementError(f"{path} is empty")
+
+    header = [column_name(token) for token in lines[0]]
+    if header[0] != "time":
+        raise MeasurementError(f"{path} has no header line starting with time")
+    if len(set(header)) != len(header):
+        raise MeasurementError(f"{path} repeats a column name")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasurementError(f"{path} lacks column {', '.join(missing)}")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasurementError(
+                f"{path} line {number} has {len(fields)} fields, the header has {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path} line {number} has a non-numeric field")
+        if not all(math.isfinite(value) for value in row):
+            raise MeasurementError(f"{path} line {number} has a non-finite field")
+        rows.append(row)
+    if len(rows) < MIN_POINTS:
+        raise MeasurementError(f"{path} has {len(rows)} points, at least {MIN_POINTS} are needed")
+
+    data = np.array(rows)
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path} has a time axis that is not increasing")
+    record = {"time": time}
+    for name in names:
+        record[name] = data[:, header.index(name)]
+    return record
+
+
+def last_window(time, window, frequencies):
+    if window <= 0:
+        raise MeasurementError("the window must be positive")
+    for frequency in frequencies:
+        cycles = frequency * window
+        if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-6:
+            raise MeasurementError(
+                f"a {window:g} s window holds {cycles:g} periods of {frequency:g} Hz, not a whole number")
+
+    t1 = time[-1]
+    t0 = t1 - window
+    if t0 < time[0] - 1e-9 * window:
+        raise MeasurementError(
+            f"the record spans {t1 - time[0]:g} s, shorter than the {window:g} s window")
+    t0 = max(t0, time[0])
+
+    inside = time[time > t0]
+    if len(inside) + 1 < MIN_POINTS:
+        raise MeasurementError(f"the window holds {len(inside) + 1} points, at least {MIN_POINTS} are needed")
+    # the trapezoidal projection stays within 0.01 dB of a clean tone up to an eighth of its period
+    largest = np.max(np.diff(np.concatenate(([t0], inside))))
+    limit = 1 / (STEPS_PER_PERIOD * max(frequencies))
+    if largest > limit * (1 + 1e-9):
+        raise MeasurementError(
+            f"the largest time step in the window is {largest:g} s, more than {limit:g} s")
+    return t0, t1
+
+
+def window_samples(t, v, t0, t1):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasurementError(f"the window {t0:g} to {t1:g} s is not inside the record")
+    inner = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inner], [t1]))
+    values = np.concatenate(([np.interp(t0, t, v)], v[inner], [np.interp(t1, t, v)]))
+    return times, values
+
+
+def window_mean(t, v, t0, t1):
+    times, values = window_samples(t, v, t0, t1)
+    return np.trapezoid(values, times) / (t1 - t0)
+
+
+def tone_amplitude(t, v, f, t0, t1):
+    # trapezoidal projection onto cos and sin on the simulator's own time points, over exactly
+    # the window, which must hold whole periods of every tone present to reject them. the mean
+    # is removed first because an uneven grid lets a large dc level leak into the projection.
+    times, values = window_samples(t, v, t0, t1)
+    values = values - np.trapezoid(values, times) / (t1 - t0)
+    phase = 2 * math.pi * f * (times - t0)
+    in_phase = np.trapezoid(values * np.cos(phase), times)
+    quadrature = np.trapezoid(values * np.sin(phase), times)
+    return 2 / (t1 - t0) * math.hypot(in_phase, quadrature)
+
+
+def measure_gain(record, fif, frf, flo, window):
+    time = record["time"]
+    t0, t1 = last_window(time, window, (fif, frf, flo))
+    if_amplitude = tone_amplitude(time, record["ifp"] - record["ifn"], fif, t0, t1)
+    available = tone_amplitude(time, record["emfp"] - record["emfn"], frf, t0, t1) / 2
+    if if_amplitude <= 0 or available <= 0:
+        raise MeasurementError("the IF or the RF amplitude is zero, so the gain is undefined")
+    return {
+        "gain_db": 20 * math.log10(if_amplitude / available),
+        "if_mv": if_amplitude * 1e3,
+    }
+
+
+def measure_offset(record, flo, window, rsource):
+    time = record["time"]
+    t0, t1 = last_window(time, window, (flo,))
+    offset = window_mean(time, record["ifp"] - record["ifn"], t0, t1)
+    leak_p = tone_amplitude(time, record["lkp"], flo, t0, t1)
+    leak_n = tone_amplitude(time, record["lkn"], flo, t0, t1)
+    power = (leak_p ** 2 + leak_n ** 2) / (2 * rsource)
+    if power <= 0:
+        raise MeasurementError("the LO leakage is exactly zero, so its power in dBm is undefined")
+    return {
+        "offset_mv": offset * 1e3,
+        "lo_leak_dbm": 10 * math.log10(power / 1e-3),
+    }
+
+
+def phase_ends(on):
+    return np.flatnonzero(on[:-1] & ~on[1:])
+
+
+def measure_quad(record, flo, window, rl):
+    # each side's current reaches one load while its lo line is high and the other load while it
+    # is low. the loads are sampled at the end of every clean phase, where their rc has settled,
+    # and both phases are averaged so that a mismatch between the loads cancels.
+    time = record["time"]
+    t0, t1 = last_window(time, window, (flo,))
+    inside = (time >= t0) & (time <= t1)
+    logp, logn = record["logp"][inside], record["logn"][inside]
+    # the high level is a percentile, so that short peaks coupled back from the quad do not set it
+    high = np.percentile(np.maximum(logp, logn), 90)
+    if high <= 0:
+        raise MeasurementError("the lo lines never go high")
+    phase_p = phase_ends((logp > 0.8 * high) & (logn < 0.2 * high))
+    phase_n = phase_ends((logn > 0.8 * high) & (logp < 0.2 * high))
+    if min(len(phase_p), len(phase_n)) < MIN_PHASES:
+        raise MeasurementError(
+            f"only {len(phase_p)} and {len(phase_n)} clean lo phases in the window, {MIN_PHASES} are needed")
+    drop_p = (record["supply"] - record["outp"])[inside]
+    drop_n = (record["supply"] - record["outn"])[inside]
+    side_p = (np.mean(drop_p[phase_p]) + np.mean(drop_n[phase_n])) / (2 * rl)
+    side_n = (np.mean(drop_n[phase_p]) + np.mean(drop_p[phase_n])) / (2 * rl)
+    return [("quad_ma", side_p * 1e3), ("quad_ma", side_n * 1e3)]
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(
+        prog="spectrum.py", description="tone and offset figures from a wrdata record")
+    parser.add_argument("mode", choices=sorted(COLUMNS))
+    parser.add_argument("--file", help="record to read, default $SIGNOFF_DIR/MODE.txt")
+    parser.add_argument("--fif", type=float, default=10e6, help="IF in Hz")
+    parser.add_argument("--frf", type=float, default=2.51e9, help="RF in Hz")
+    parser.add_argument("--flo", type=float, default=2.5e9, help="LO in Hz")
+    parser.add_argument("--window", type=float, help="window at the end of the record in s")
+    parser.add_argument("--rsource", type=float, default=50.0, help="RF source resistor in ohm")
+    parser.add_argument("--rl", type=float, default=473.5, help="nominal load resistor in ohm")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    arguments = parse_arguments(sys.argv[1:] if argv is None else argv)
+    path = arguments.file
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("spectrum: give --file or set SIGNOFF_DIR", file=sys.stderr)
+            return 1
+        path = os.path.join(folder, f"{arguments.mode}.txt")
+    window = arguments.window if arguments.window is not None else WINDOWS[arguments.mode]
+
+    try:
+        if min(arguments.fif, arguments.frf, arguments.flo, arguments.rsource, arguments.rl) <= 0:
+            raise MeasurementError("frequencies and resistors must be positive")
+        record = read_record(path, COLUMNS[arguments.mode])
+        if arguments.mode == "gain":
+            figures = measure_gain(record, arguments.fif, arguments.frf, arguments.flo, window).items()
+        elif arguments.mode == "offset":
+            figures = measure_offset(record, arguments.flo, window, arguments.rsource).items()
+        else:
+            figures = measure_quad(record, arguments.flo, window, arguments.rl)
+    except MeasurementError as error:
+        print(f"spectrum: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

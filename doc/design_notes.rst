@@ -1,0 +1,196 @@
+Petfold design notes
+====================
+
+Petfold is a folded-switching down-conversion mixer with current reuse. Each side of the
+transconductor is a complementary pair: M1 (nfet_01v8_lvt) sinks In from the switch-source node V1
+and M3 (pfet_01v8) sources Ip into it, both driven by the same RF input through separate MIM
+coupling capacitors. The difference In - Ip flows through the folded NMOS quad and its res_high_po
+loads, so the loads drop little DC while the signal current is the sum (gmn + gmp) v_rf. The
+technique and its equations are from "Low-voltage folded-switching mixer with current-reuse in
+0.18 um CMOS" (sections 2, 3, 5 and 6). Every figure below names the bench and corner that made it;
+all of them are from the schematic with estimated wire loads, because the core is not drawn yet.
+
+Blocks and ports
+----------------
+
+=============== ============================================== ==============================================
+Cell            Ports                                          Contents
+=============== ============================================== ==============================================
+petfold         VDD VSS RFP RFN LOP LON IFP IFN EN PD          top level and the ``cw*`` wire-load estimates
+petfold_core    VDD VSS RFP RFN VBN VBP LOGP LOGN OUTP OUTN    petfold_gm and petfold_quad
+                V1P V1N
+petfold_gm      VDD VSS RFP RFN VBN VBP V1P V1N                M1 to M4, coupling and shunt MIM, gate resistors
+petfold_quad    VDD VSS V1P V1N LOGP LOGN OUTP OUTN            M5 to M8, both RL
+petfold_lobuf   VDD VSS LOP LON LOGP LOGN VBN VBP EN PD        LO buffer, VLOH regulator (``petfold_vloh``)
+                                                               and last stage (``petfold_lodrive``)
+petfold_biasn   VDD VSS EN PD VBN                              constant-gm generator for Vrfdcn
+petfold_biasp   VDD VSS EN PD VBP                              constant-gm generator for Vrfdcp
+petfold_ifbuf   VDD VSS OUTP OUTN IFP IFN VBN EN PD            nfet_01v8_lvt followers and sinks
+=============== ============================================== ==============================================
+
+The ports are those of the plan. ``petfold_lobuf.spice`` also holds two subcircuits of its own,
+``petfold_vloh`` and ``petfold_lodrive``, so that the stability testbench can break the VLOH loop at
+the regulator's feedback port while the product ties that port to VLOH.
+
+Modes
+-----
+
+======== ======== =========================================================================
+PD       EN       State
+======== ======== =========================================================================
+low      high     normal operation
+low      low      standby: generators run, VBN at VSS and VBP at VDD, LO and IF buffers off
+high     any      power-down: every branch cut, LOGP and LOGN at VSS
+======== ======== =========================================================================
+
+EN and PD are decoded by static CMOS gates inside each block. Releasing PD restarts both
+generators through their sensing start-up, exactly as a supply ramp does.
+
+Supply range
+------------
+
+Two stacks set the lowest supply. The quad needs V1 + Vgs,sw below the LO high level, and the LO
+high level, VLOH, needs the pass device of its regulator below VDD. The output needs
+RL (In - Ip) + Vgs of the follower + Vdsat of its sink, with room for the IF swing. SKY130's
+thresholds are high (an nfet_01v8_lvt at 0.15 um needs about 0.68 V for 10 uA/um), so at 1 V
+neither stack fits. At tt the ``op`` bench gives VLOH - V1 = 0.89 V, so the quad stack needs about
+1.2 V with the V1 target near 0.3 V, and the regulator's pass device needs about 0.2 V more. The
+output stack needs about 0.6 V of load drop, 0.6 to 0.7 V for the follower and 0.15 V for the sink.
+Both fit at 1.5 V, and both are at their limit at 1.35 V, where the corners below still miss. The
+M1 and M3 stack itself does not limit the supply, because the two devices are biased separately
+through their own coupling capacitors.
+
+Why nfet_01v8_lvt in the transconductor
+---------------------------------------
+
+M1 and M2 carry about 1.45 mA each at 30 uA/um (w = 48 um, l = 0.15 um), where the low-threshold
+device needs a gate bias near 0.78 V (``startup`` bench, vbn_v at tt). The regular nfet_01v8 needs
+about 0.1 V more for the same density. That extra bias would come out of the generator's headroom at
+1.35 V, and the same device type biases the IF sinks, whose drain sits at the bottom of the output
+stack. The low threshold also lets M1 stay saturated with V1 near 0.3 V.
+
+How the pfet_01v8 length was chosen
+-----------------------------------
+
+The pfet_01v8 in this kit has a strong reverse short-channel effect, so its threshold falls as the
+channel gets shorter. The ``pfet`` bench gives the source-gate voltage for 10 uA/um at
+Vsd = 1.0 V:
+
+========== ========= =========
+Length     tt        ss_cold
+========== ========= =========
+0.15 um    0.91 V    1.08 V
+0.18 um    1.03 V    1.16 V
+0.25 um    1.15 V    1.27 V
+0.35 um    1.26 V    1.35 V
+0.50 um    1.35 V    1.43 V
+========== ========= =========
+
+At ss_cold the supply is 1.35 V, so only the shortest lengths leave the generator room to set VBP.
+M3 and M4 use 0.15 um and a width of 60 um, for about 7.5 uA/um at Ip = 0.45 mA. Inside the
+generators and the LO buffer, where no device has to match M3, pfet_01v8_lvt at 0.35 um or more is
+used instead.
+
+Generator currents over temperature
+-----------------------------------
+
+The ``bias`` bench holds copies of M1 and M3 with their drains at 0.33 V and their gates fed
+through the same 20 kohm resistors, and reads their currents from the real generators:
+
+=========== ========= ========= =========== ========
+Condition   In        Ip        In - Ip     Ip/In
+=========== ========= ========= =========== ========
+tt, -25 C   1.269 mA  0.310 mA  0.959 mA    0.245
+tt, 27 C    1.493 mA  0.415 mA  1.078 mA    0.278
+tt, 70 C    1.649 mA  0.489 mA  1.160 mA    0.296
+ss_cold     1.114 mA  0.215 mA  0.899 mA    0.193
+ff_hot      1.868 mA  0.802 mA  1.066 mA    0.429
+fs_cold     1.316 mA  0.410 mA  0.906 mA    0.311
+sf_hot      1.595 mA  0.408 mA  1.187 mA    0.256
+=========== ========= ========= =========== ========
+
+In rises by 30% from -25 to 70 C and Ip by 58%, so In/Ip moves by 18%. With Ip/In near 0.3 that
+moves In - Ip by 21%, and In - Ip stays between 0.90 and 1.19 mA over the named corners. The N loop
+runs in moderate inversion, where its current is close to proportional to absolute temperature,
+which cut its spread from 1.51 to 1.30 between the temperature ends.
+
+The generators use unit devices of 20 um2 and more and an I R of about 0.12 V. The ``bias`` bench
+over 30 fixed mismatch seeds at tt (``signoff sim signoff/petfold.toml bias --corner tt --samples
+30``) gives a sigma of 5.6% for In, 7.9% for Ip and 0.095 mA for In - Ip, which includes the
+mismatch of the M1 and M3 copies themselves. The 3% budget of the plan is not met, because VBN is the gate voltage of a 0.15 um output diode that must match M1, and
+3% would need about 1.1 mA in that diode. The budget's purpose holds: In - Ip stays above 0.5 mA
+at three sigma, and rows quad_mc and v1_mc check every one of 30 seeds.
+
+LO buffer and VLOH
+------------------
+
+V1 = V_LO,high - Vgs,sw, so the LO high level sets the switch-source node. The last LO stage
+(``petfold_lodrive``) therefore runs from a local rail VLOH and not from VDD. The regulator
+``petfold_vloh`` copies M1 and M3 at 1/16 (gates on VBN and VBP), mirrors their difference
+(In - Ip)/16 into a diode-connected switch copy standing on a res_high_po, and regulates VLOH to
+that copy's gate voltage with a pfet_01v8_lvt pass device (w = 120 um) and a one-stage amplifier
+with diode and cross-coupled loads. About 15 pF of MIM on VLOH sets the dominant pole. Ahead of the
+last stage, the LO pins are coupled into an nfet_01v8_lvt differential pair with res_high_po loads
+and a tail from VBN, which keeps its gain at 1.35 V. A split-bias inverter, with its nfet and pfet
+gates coupled separately and biased from VBN and VBP, and three inverters on VDD follow.
+
+The ``op`` bench (20 to 30 ns of a transient with the LO running) gives:
+
+=========== ========= ========= ========= ==========
+Corner      V1        VLOH      In - Ip   Supply
+=========== ========= ========= ========= ==========
+tt          0.290 V   1.182 V   1.28 mA   6.40 mA
+ss_cold     0.086 V   1.015 V   0.48 mA   3.67 mA
+ff_hot      0.489 V   1.356 V   1.54 mA   9.14 mA
+fs_cold     0.406 V   1.297 V   1.27 mA   6.57 mA
+sf_hot      0.153 V   1.066 V   0.89 mA   5.53 mA
+=========== ========= ========= ========= ==========
+
+In - Ip is the ``quad`` measurement of the loads, read at the end of each clean LO phase. The
+supply current is the whole chip's. At 1.35 V (ss_cold, sf_hot) two faults remain. The last stage
+does not pull the quad gates up to VLOH within half a period, and the regulator's reference falls
+when cold, because the V1 target is (In - Ip)/16 times a resistor and the replica copies sit at a
+drain voltage near 1 V while M1 sits at V1. V1 then falls below 0.2 V, M1 leaves saturation and
+the quad current drops. The v1 row misses at 7 of its 20 points (worst 0.048 V, sf_hot at -25 C
+and 1.35 V) and is listed in ``signoff/pending``. The LO buffer draws about 2.1 mA at tt against
+the plan's 1.2 mA, because the quad gates alone take about 0.8 mA at 2.5 GHz. The whole chip stays
+within 7 mA at tt.
+
+The ``lostab`` bench breaks the regulator loop at its feedback port in AC only, with the real
+generators and a resistor for the running load. The phase margin is 56 to 67 degrees over the
+five corners (row vloh_stability).
+
+Output stack
+------------
+
+The loads are res_high_po of 473 ohm (w = 2.85 um, l = 2.9 um), so In - Ip of 1.28 mA at tt drops
+about 0.6 V. The followers are nfet_01v8_lvt of w = 60 um at about 0.42 mA each, with sinks that copy
+M1 from VBN. The IF output therefore sits near VDD - 0.6 V - Vgs of the follower, and at 1.35 V
+the sinks leave saturation, which the gain at ss_cold and sf_hot shows.
+
+=========== ========= ========
+Corner      Gain      NF (est.)
+=========== ========= ========
+tt          12.11 dB  11.1 dB
+ss_cold      6.66 dB  14.0 dB
+ff_hot      13.40 dB   8.7 dB
+fs_cold     13.43 dB  10.1 dB
+sf_hot       8.10 dB  12.5 dB
+=========== ========= ========
+
+The gain is from the ``gain`` bench at -40 dBm available, the noise figure from the ``noise``
+bench. The input match uses a 3.6 nH coil (Q of 8) against 0.8 pF of on-chip shunt MIM on each
+pin. Its loaded Q is close to one, so by hand (2 wL over 50 ohm + wL/8) the match gives about 6 dB
+of voltage gain without being sensitive to the capacitor corners. The ``gain`` bench at tt moved
+from 9.8 to 12.1 dB when the coil went from 2.9 to 3.6 nH and the shunt MIM from 1.15 to 0.8 pF.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis, so the ``noise`` bench holds the switches (LOGP at the
+typical VLOH, LOGN at VSS) and runs .noise at 2.51 GHz and at 10 MHz. The source, transconductor and
+switch noise reach the output at the RF frequency as the signal does. The loads and the IF buffer
+are not translated by the switching while the signal is scaled by 2/pi, so their share is taken at
+10 MHz and multiplied by (pi/2)^2. The result, printed as nf_dsb_db, is an estimate and is labelled
+as one. The poly resistors do make noise in this analysis (the gate resistors and loads appear in
+the contributions).
