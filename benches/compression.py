@@ -1,41 +1,22 @@
-import math
 import os
 import sys
+
+import spectrum
+
+TableError = spectrum.MeasurementError
 
 MIN_ROWS = 3
 NO_COMPRESSION = 3
 
 
-class TableError(Exception):
-    pass
-
-
 def read_table(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise TableError(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        raise TableError(f"{path} is empty")
-
-    header = [token.lower() for token in lines[0]]
+    tokens, values = spectrum.read_table(path)
+    header = [token.lower() for token in tokens]
     if sorted(header) != ["gain_db", "prf_dbm"]:
-        raise TableError(f"{path} needs the header prf_dbm gain_db, not {' '.join(lines[0])}")
+        raise TableError(f"{path} needs the header prf_dbm gain_db, not {' '.join(tokens)}")
     power_column = header.index("prf_dbm")
     gain_column = header.index("gain_db")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 2:
-            raise TableError(f"{path} line {number} has {len(fields)} fields, not 2")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise TableError(f"{path} line {number} has a non-numeric field")
-        if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{path} line {number} has a non-finite field")
-        rows.append((values[power_column], values[gain_column]))
+    rows = [(row[power_column], row[gain_column]) for row in values]
     if len(rows) < MIN_ROWS:
         raise TableError(f"{path} has {len(rows)} rows, at least {MIN_ROWS} are needed")
 

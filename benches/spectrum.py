@@ -29,7 +29,8 @@ def column_name(token):
     return name
 
 
-def read_record(path, names):
+def read_table(path):
+    """Header tokens and numeric rows of a whitespace table, refusing anything garbled."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -38,15 +39,7 @@ def read_record(path, names):
     if not lines:
         raise MeasurementError(f"{path} is empty")
 
-    header = [column_name(token) for token in lines[0]]
-    if header[0] != "time":
-        raise MeasurementError(f"{path} has no header line starting with time")
-    if len(set(header)) != len(header):
-        raise MeasurementError(f"{path} repeats a column name")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasurementError(f"{path} lacks column {', '.join(missing)}")
-
+    header = lines[0]
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(header):
@@ -59,6 +52,20 @@ def read_record(path, names):
         if not all(math.isfinite(value) for value in row):
             raise MeasurementError(f"{path} line {number} has a non-finite field")
         rows.append(row)
+    return header, rows
+
+
+def read_record(path, names):
+    tokens, rows = read_table(path)
+    header = [column_name(token) for token in tokens]
+    if header[0] != "time":
+        raise MeasurementError(f"{path} has no header line starting with time")
+    if len(set(header)) != len(header):
+        raise MeasurementError(f"{path} repeats a column name")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasurementError(f"{path} lacks column {', '.join(missing)}")
+
     if len(rows) < MIN_POINTS:
         raise MeasurementError(f"{path} has {len(rows)} points, at least {MIN_POINTS} are needed")
 

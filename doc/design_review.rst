@@ -28,7 +28,8 @@ locked limits.
      - With In - Ip of 0.3 mA the IF clips near -28 dBm and IIP3 lands near -20 dBm.
      - serious
      - In - Ip near 1.0 mA and a load drop near 0.45 V, with the gain held near 11 dB.
-     - row iip3 (model, not built); ``make compression`` on transistors
+     - row iip3 (model, not built); ``make compression`` on transistors puts the input 1 dB point
+       at -14.0 dBm (tt) and -14.7 dBm (ss_cold, fs_cold)
      - partly built
    * - R3
      - Small generator devices give a current sigma of 11 to 19%, and the lever In/(In - Ip) starves

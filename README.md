@@ -45,9 +45,10 @@ every process corner at -25/70 C and 1.35/1.65 V.
 | mismatch-free IF offset | within 5 mV at every corner | 0.00 mV | 0.00 mV | offset | met on the schematic |
 | standby current (EN low) | at most 0.6 mA at tt | 0.486 mA | | modes | met |
 | power-down current (PD high) | 2 uA at tt, 10 uA at every corner | 0.053 uA | 3.64 uA (ff_hot) | modes | met |
-| VLOH loop phase margin | at least 45 degrees | 60.4 deg | 56.3 deg (fs_cold) | lostab | met |
+| VLOH loop phase margin | at least 45 degrees | 59.7 deg | 56.3 deg (fs_cold) | lostab | met |
 
-The input 1 dB compression point from `make compression` is recorded in `results/compression.txt`.
+`make compression` (gain bench on the schematic) puts the input 1 dB compression point at -14.0 dBm
+at tt and -14.7 dBm at ss_cold and fs_cold, recorded in `results/compression.txt`.
 
 ## Use
 
