@@ -2,7 +2,7 @@
 .subckt petfold_biasn VDD VSS EN PD VBN
 
 * loop nmos
-* unit diode, 20 um2 and moderate inversion so the current rises only about 25% from -25 to 70 c
+* unit diode, 20 um2 and moderate inversion so the current rises only about 30% from -25 to 70 c
 xmn1 ng ng VSS VSS sky130_fd_pr__nfet_01v8_lvt l=2 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * eight unit copies set the gate-source difference across the resistor to about 0.12 v
 xmn2a pg ng sense VSS sky130_fd_pr__nfet_01v8_lvt l=2 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58

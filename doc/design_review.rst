@@ -55,8 +55,8 @@ locked limits.
    * - R6
      - A self-extinguishing start-up device has too small a window over the corners.
      - serious
-     - A sensing start-up per generator, detector against a starved inverter, injecting until the
-       loop runs, drawing under 0.3% of the branch current at ff_hot.
+     - A sensing start-up per generator: a detector on the loop's gate node against a starved
+       pull-up drives an injector until the loop runs, then leaks only through the long pull-up.
      - rows startup_n and startup_p over the box; planted start-up fault (not built)
      - met on the schematic
    * - R7
