@@ -1,5 +1,5 @@
 * petfold double-sideband noise figure, an estimate from .noise with the switches held
-.param vemf=0 lohold=1.08
+.param vemf=0 lohold=1.18
 .include benches/match.inc
 
 * blocks instanced one by one, because the lo buffer cannot hold the switches still

@@ -52,10 +52,12 @@ Supply range
 Two stacks set the lowest supply. The quad needs V1 + Vgs,sw below the LO high level, and the LO
 high level, VLOH, needs the pass device of its regulator below VDD. The output needs
 RL (In - Ip) + Vgs of the follower + Vdsat of its sink, with room for the IF swing. SKY130's
-thresholds are high (an nfet_01v8_lvt at 0.15 um needs about 0.68 V for 10 uA/um), so at 1 V
+thresholds are high (an nfet_01v8_lvt at 0.15 um needs 0.68 V for 10 uA/um at tt, ``devices``
+bench), so at 1 V
 neither stack fits. At tt the ``op`` bench gives VLOH - V1 = 0.89 V, so the quad stack needs about
 1.2 V with the V1 target near 0.3 V, and the regulator's pass device needs about 0.2 V more. The
-output stack needs about 0.6 V of load drop, 0.6 to 0.7 V for the follower and 0.15 V for the sink.
+output stack needs about 0.6 V of load drop and, by hand, 0.6 to 0.7 V for the follower and 0.15 V
+for the sink.
 Both fit at 1.5 V, and both are at their limit at 1.35 V, where the corners below still miss. The
 M1 and M3 stack itself does not limit the supply, because the two devices are biased separately
 through their own coupling capacitors.
@@ -65,7 +67,7 @@ Why nfet_01v8_lvt in the transconductor
 
 M1 and M2 carry about 1.45 mA each at 30 uA/um (w = 48 um, l = 0.15 um), where the low-threshold
 device needs a gate bias near 0.78 V (``startup`` bench, vbn_v at tt). The regular nfet_01v8 needs
-about 0.1 V more for the same density. That extra bias would come out of the generator's headroom at
+0.78 V at tt, 0.1 V more for the same density (``devices`` bench). That extra bias would come out of the generator's headroom at
 1.35 V, and the same device type biases the IF sinks, whose drain sits at the bottom of the output
 stack. The low threshold also lets M1 stay saturated with V1 near 0.3 V.
 
@@ -73,7 +75,7 @@ How the pfet_01v8 length was chosen
 -----------------------------------
 
 The pfet_01v8 in this kit has a strong reverse short-channel effect, so its threshold falls as the
-channel gets shorter. The ``pfet`` bench gives the source-gate voltage for 10 uA/um at
+channel gets shorter. The ``devices`` bench gives the source-gate voltage for 10 uA/um at
 Vsd = 1.0 V:
 
 ========== ========= =========
@@ -112,7 +114,8 @@ sf_hot      1.595 mA  0.408 mA  1.187 mA    0.256
 In rises by 30% from -25 to 70 C and Ip by 58%, so In/Ip moves by 18%. With Ip/In near 0.3 that
 moves In - Ip by 21%, and In - Ip stays between 0.90 and 1.19 mA over the named corners. The N loop
 runs in moderate inversion, where its current is close to proportional to absolute temperature,
-which cut its spread from 1.51 to 1.30 between the temperature ends.
+which cut its spread between the temperature ends from 1.51, measured on an earlier strong-inversion
+loop in a study of the generator, to 1.30.
 
 The generators use unit devices of 20 um2 and more and an I R of about 0.12 V. The ``bias`` bench
 over 30 fixed mismatch seeds at tt (``signoff sim signoff/petfold.toml bias --corner tt --samples
@@ -152,9 +155,11 @@ does not pull the quad gates up to VLOH within half a period, and the regulator'
 when cold, because the V1 target is (In - Ip)/16 times a resistor and the replica copies sit at a
 drain voltage near 1 V while M1 sits at V1. V1 then falls below 0.2 V, M1 leaves saturation and
 the quad current drops. The v1 row misses at 7 of its 20 points (worst 0.048 V, sf_hot at -25 C
-and 1.35 V) and is listed in ``signoff/pending``. The LO buffer draws about 2.1 mA at tt against
-the plan's 1.2 mA, because the quad gates alone take about 0.8 mA at 2.5 GHz. The whole chip stays
-within 7 mA at tt.
+and 1.35 V) and is listed in ``signoff/pending``. With the LO held at DC the chip draws 3.26 mA
+at tt (``modes`` bench, active_ma) and 6.40 mA with it running (``op``). The difference of 3.1 mA is
+the switching current of the LO path and of the quad gates, well above the plan's 1.2 mA for the
+whole LO buffer (by hand, charging the quad gates alone takes about 0.8 mA at 2.5 GHz). The whole
+chip stays within 7 mA at tt.
 
 The ``lostab`` bench breaks the regulator loop at its feedback port in AC only, with the real
 generators and a resistor for the running load. The phase margin is 56 to 67 degrees over the
@@ -166,16 +171,17 @@ Output stack
 The loads are res_high_po of 473 ohm (w = 2.85 um, l = 2.9 um), so In - Ip of 1.28 mA at tt drops
 about 0.6 V. The followers are nfet_01v8_lvt of w = 60 um at about 0.42 mA each, with sinks that copy
 M1 from VBN. The IF output therefore sits near VDD - 0.6 V - Vgs of the follower, and at 1.35 V
-the sinks leave saturation, which the gain at ss_cold and sf_hot shows.
+the output stack is at its limit. The gain there falls mostly because the quad is starved (In - Ip
+of 0.48 mA at ss_cold and 0.89 mA at sf_hot in ``op``), as the LO section describes.
 
 =========== ========= ========
 Corner      Gain      NF (est.)
 =========== ========= ========
-tt          12.11 dB  11.1 dB
+tt          12.11 dB  11.0 dB
 ss_cold      6.66 dB  14.0 dB
-ff_hot      13.40 dB   8.7 dB
-fs_cold     13.43 dB  10.1 dB
-sf_hot       8.10 dB  12.5 dB
+ff_hot      13.40 dB   8.6 dB
+fs_cold     13.43 dB  10.0 dB
+sf_hot       8.10 dB  12.8 dB
 =========== ========= ========
 
 The gain is from the ``gain`` bench at -40 dBm available, the noise figure from the ``noise``

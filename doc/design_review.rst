@@ -48,7 +48,7 @@ locked limits.
    * - R5
      - The switch-source pole was missing from the gain chain.
      - serious
-     - Switches at 21 uA/um give gms near 15 mS against C(V1) near 0.2 pF, and the match gain comes
+     - Switches at 21 uA/um give, by hand, gms near 15 mS against C(V1) near 0.2 pF, and the match gain comes
        from an on-chip shunt MIM.
      - rows gain_typ and gain (extracted core not built)
      - met on the schematic at tt

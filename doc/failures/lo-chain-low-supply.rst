@@ -9,5 +9,9 @@ at tt.
 Cause: at 1.35 V the inverters' overdrive is small, because the pfet thresholds are high in this
 kit, and each stage drives a fan-out near four at 2.5 GHz.
 
-Fix: see the LO buffer section of the design notes for the stage that replaced the chain and the
-corners where it now switches.
+Fix, second round: an nfet_01v8_lvt differential pair with res_high_po loads and a tail from VBN
+replaced the first stages, followed by a split-bias inverter whose nfet and pfet gates are biased
+from VBN and VBP. The chain now toggles at ss_cold, but the last stage still does not reach VLOH at
+1.35 V, and a low crossing of LOGP and LOGN leaves both switches of a side off for a moment and pulls
+V1 down. Skewing the pre-driver ratios raised V1 at sf_hot but stopped the chain at ss_cold. The v1
+row stays open in ``signoff/pending`` after these two rounds.

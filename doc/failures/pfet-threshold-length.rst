@@ -2,7 +2,7 @@ pfet_01v8 threshold grows with length
 =====================================
 
 The first transconductor sizing gave M3 a length of 0.35 um for matching. At 10 uA/um that device
-needs a source-gate voltage of 1.26 V at tt and 1.35 V at ss_cold (bench ``pfet``), which leaves
+needs a source-gate voltage of 1.26 V at tt and 1.35 V at ss_cold (bench ``devices``), which leaves
 no gate bias range at 1.35 V.
 
 Cause: the kit's pfet_01v8 has a strong reverse short-channel effect, so its threshold falls as the

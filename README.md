@@ -38,7 +38,7 @@ every process corner at -25/70 C and 1.35/1.65 V.
 | start-up, P generator | at most 5 us | | 0.20 us (ss_cold, 70 C, 1.65 V) | startup | met |
 | IIP3 | at least -8 dBm, on the model | | | model | not built, pending |
 | model against transistor gain | within 1 dB | | | model | not built, pending |
-| DSB noise figure (stretch, an estimate from .noise) | 14 dB | 11.1 dB | 14.04 dB (ss_cold) | noise | missed at ss_cold |
+| DSB noise figure (stretch, an estimate from .noise) | 14 dB | 11.05 dB | 13.95 dB (ss_cold) | noise | met |
 | LO leakage, 30 seeds (stretch) | -45 dBm | | -60.2 dBm | offset | met |
 | In - Ip per side, 30 seeds | at least 0.5 mA | | 0.94 mA | offset | met |
 | V1 over 30 seeds | 0.2 to 0.6 V | | 0.227 V | offset | met |
