@@ -7,8 +7,11 @@ COMPRESSION_CORNERS := tt ss_cold fs_cold
 
 .PHONY: results test unit signoff compression
 
+# signoff sim exits non-zero when a row misses, so every bench is run and the status comes last
 results:
-	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@status=0; \
+	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || status=1; done; \
+	exit $$status
 
 test: unit signoff
 
