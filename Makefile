@@ -1,11 +1,13 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/petfold.toml
+CORE_CONFIG := signoff/core.toml
 BENCHES := gain offset op startup modes noise lostab
 LEVELS := -40,-30,-25,-20,-17,-14,-11,-8
 COMPRESSION_CORNERS := tt ss_cold fs_cold
 
-.PHONY: results test unit signoff compression
+.PHONY: results test unit signoff compression layout picture
 
 # signoff sim exits non-zero when a row misses, so every bench is run and the status comes last
 results:
@@ -13,13 +15,24 @@ results:
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || status=1; done; \
 	exit $$status
 
-test: unit signoff
+test: layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+signoff: layout
+	@status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	exit $$status
+
+layout:
+	@$(PYTHON_EXE) -c "import klayout.db" || { echo "make layout: $(PYTHON_EXE) has no klayout module" >&2; exit 1; }
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/core.py build/gds/petfold_core.gds
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/petfold_core.gds doc/core_layout.png
 
 comma := ,
 RUNS := build/signoff/petfold.sim.gain/spec/gain

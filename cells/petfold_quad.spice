@@ -7,7 +7,14 @@ xm6 OUTN LOGN V1P VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=48 nf=12 ad=6.96 as=8
 xm7 OUTP LOGN V1N VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
 xm8 OUTN LOGP V1N VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
 
-* loads, about 473 ohm, so 1 mA of In - Ip drops under 0.5 V
-xrlp VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=2.9
-xrln VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=2.9
+* loads, about 473 ohm, so 1 mA of In - Ip drops under 0.5 V. each is drawn as two series pairs
+* of equal units in parallel, which keeps the value, for a common-centroid array of eight
+xrlp1 VDD LOADP1 VSS sky130_fd_pr__res_high_po w=2.85 l=2.9
+xrlp2 LOADP1 OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=2.9
+xrlp3 VDD LOADP2 VSS sky130_fd_pr__res_high_po w=2.85 l=2.9
+xrlp4 LOADP2 OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=2.9
+xrln1 VDD LOADN1 VSS sky130_fd_pr__res_high_po w=2.85 l=2.9
+xrln2 LOADN1 OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=2.9
+xrln3 VDD LOADN2 VSS sky130_fd_pr__res_high_po w=2.85 l=2.9
+xrln4 LOADN2 OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=2.9
 .ends petfold_quad

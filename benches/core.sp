@@ -1,0 +1,34 @@
+* petfold_core on its own: dc level of both switch-source nodes with one switch of each side on
+.param vemf=0
+.include benches/match.inc
+.include cells/petfold_core.spice
+.include cells/petfold_gm.spice
+.include cells/petfold_quad.spice
+
+xdut vdd 0 rfp rfn vbn vbp logp logn outp outn v1p v1n petfold_core
+vdd vdd 0 {vdd}
+
+* bias at the generators' typical outputs (startup bench, tt, 27 C, 1.5 V); vbp keeps its
+* source-gate voltage as the supply moves, as the generator does
+vbn vbnsource 0 0.786
+rbn vbnsource vbn 1k
+vbp vbpsource 0 {vdd-0.841}
+rbp vbpsource vbp 1k
+
+* gate lines held at the reworked lo buffer's planned static levels: vlodc near 1.0 v plus and
+* minus an lo amplitude of 0.28 v, so that M5 and M8 are on and M6 and M7 are off
+vlogp logpsource 0 1.28
+rlogp logpsource logp 1k
+vlogn lognsource 0 0.72
+rlogn lognsource logn 1k
+
+.control
+set num_threads=1
+save v(v1p) v(v1n)
+op
+let v1p = v(v1p)
+let v1n = v(v1n)
+echo "v1_v = $&v1p"
+echo "v1_v = $&v1n"
+.endc
+.end
