@@ -1,9 +1,6 @@
 * petfold_core on its own: dc level of both switch-source nodes with one switch of each side on
 .param vemf=0
 .include benches/match.inc
-.include cells/petfold_core.spice
-.include cells/petfold_gm.spice
-.include cells/petfold_quad.spice
 
 xdut vdd 0 rfp rfn vbn vbp logp logn outp outn v1p v1n petfold_core
 vdd vdd 0 {vdd}
