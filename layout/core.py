@@ -269,20 +269,31 @@ def draw(path):
     load_top = load_y + LOAD_L + 2 * 2.08
     resistor_implants(load_x, load_y, -load_x, load_top)
 
-    # gate resistors: two rows below everything, bias in the middle, gates at the outer ends
+    # straps beside the widest row, then a metal 4 line for each pmos gate, then the capacitor columns
+    rows = (row_n, row_q, row_p)
+    edge = max(max(row["right"] for row in rows), max(-row["left"] for row in rows))
+    centre = max(edge + 2.75, -load_x + 0.3, row_p["right"] + 0.6) + 0.5
+    line_at = centre + 0.5
     gate_length = GATE_RES_L + 2 * 2.08
+    cap_out = max(line_at + 2.8 + max(COUPLING_CAP, SHUNT_CAP), gate_length + 1.2)
+    plate_in = cap_out - COUPLING_CAP - 0.3
+    ring_x = cap_out + 1.0
+
+    # gate resistors: two rows below everything, gates at the outer ends under the capacitors
     rows_y = {"VBP": 2.0, "VBN": 4.0}
     gate_heads = {}
     for bias, y in rows_y.items():
-        left = resistor(-0.6 - gate_length, y, GATE_RES_W, GATE_RES_L, False)
-        right = resistor(0.6, y, GATE_RES_W, GATE_RES_L, False)
+        left = resistor(-cap_out + 0.3, y, GATE_RES_W, GATE_RES_L, False)
+        right = resistor(cap_out - 0.3 - gate_length, y, GATE_RES_W, GATE_RES_L, False)
         gate_heads[bias] = (left[0], right[1])
         box("m1", left[1][0], left[1][1], right[0][2], left[1][3])
         label("m1", bias, 0, y + GATE_RES_W / 2)
-    resistor_implants(-0.6 - gate_length, rows_y["VBP"], 0.6 + gate_length, rows_y["VBN"] + GATE_RES_W)
+    for sign in (-1, 1):
+        inner = cap_out - 0.3 - gate_length
+        resistor_implants(min(sign * inner, sign * (cap_out - 0.3)), rows_y["VBP"],
+                          max(sign * inner, sign * (cap_out - 0.3)), rows_y["VBN"] + GATE_RES_W)
 
     # ptap ring and strips between the nmos rows
-    ring_x = gate_length + 0.6 + 1.3
     ring_top = 6.5 + 2 * (COUPLING_CAP + 2.3) + SHUNT_CAP + 1.3
     for x1, y1, x2, y2 in ((-ring_x - 0.34, 0, ring_x + 0.34, 0.34), (-ring_x - 0.34, ring_top, ring_x + 0.34, ring_top + 0.34),
                            (-ring_x - 0.34, 0.34, -ring_x, ring_top), (ring_x, 0.34, ring_x + 0.34, ring_top)):
@@ -295,7 +306,8 @@ def draw(path):
     ntap_low, ntap_high = y_p - 1.08, y_p + finger_p + 1.08
     tap_strip(row_p["left"] - 0.6, row_p["right"] + 0.6, ntap_low, "n")
     tap_strip(load_x - 0.3, -load_x + 0.3, ntap_high, "n")
-    box("nwell", load_x - 0.5, ntap_low - 0.35, -load_x + 0.5, ntap_high + 0.35)
+    well = max(-load_x + 0.3, row_p["right"] + 0.6) + 0.2
+    box("nwell", -well, ntap_low - 0.35, well, ntap_high + 0.35)
     label("m1", "VDD", 0, ntap_high)
 
     # load wiring: bottom heads to VDD or a rail, top heads joined in pairs
@@ -316,35 +328,33 @@ def draw(path):
     cap_y = [6.5, 6.5 + COUPLING_CAP + 2.3, 6.5 + 2 * (COUPLING_CAP + 2.3)]
     straps = {}
     for sign, side in ((-1, "P"), (1, "N")):
-        x_cap = -ring_x + 1.0 if sign < 0 else ring_x - 1.0 - COUPLING_CAP
         for y, size in zip(cap_y, (COUPLING_CAP, COUPLING_CAP, SHUNT_CAP)):
-            mim(x_cap if sign < 0 else ring_x - 1.0 - size, y, size)
-        outer = x_cap + 0.2 if sign < 0 else ring_x - 1.2
-        box("m4", outer, cap_y[0] + 0.2, outer + sign * 1.5, cap_y[2] + SHUNT_CAP - 0.2)
-        label("m4", "RF" + side, outer + sign * 0.75, cap_y[1] + COUPLING_CAP / 2)
+            mim(-cap_out if sign < 0 else cap_out - size, y, size)
+        outer = -cap_out + 0.2 if sign < 0 else cap_out - 0.2
+        box("m4", outer, cap_y[0] + 0.2, outer - sign * 1.5, cap_y[2] + SHUNT_CAP - 0.2)
+        label("m4", "RF" + side, outer - sign * 0.75, cap_y[1] + COUPLING_CAP / 2)
 
         # shunt capacitor bottom plate to the ring
-        plate_outer = x_cap - 0.3 if sign < 0 else ring_x - 0.7
-        stack = (-ring_x - 0.48, cap_y[2] + 4, -ring_x + 0.14, cap_y[2] + 8) if sign < 0 else \
-                (ring_x - 0.14, cap_y[2] + 4, ring_x + 0.48, cap_y[2] + 8)
+        plate_outer = sign * (cap_out + 0.3)
+        stack = (sign * ring_x - 0.48 if sign < 0 else ring_x - 0.14, cap_y[2] + 4,
+                 sign * ring_x + 0.14 if sign < 0 else ring_x + 0.48, cap_y[2] + 8)
         via_stack("m1", "m3", *stack)
         box("m3", stack[0] if sign < 0 else plate_outer, stack[1], plate_outer if sign < 0 else stack[2], stack[3])
 
-        # v1 and output straps beside the quad
-        edge = row_q["left"] if sign < 0 else row_q["right"]
+        # v1 and output straps beside the rows
         v1, out = "V1" + side, "OUT" + side
-        straps[v1] = edge + sign * 1.05
-        straps[out] = edge + sign * 2.45
+        straps[v1] = sign * (edge + 1.05)
+        straps[out] = sign * (edge + 2.45)
         low = row_n["rails"][v1][0]
         high = row_p["rails"][v1][1]
         box("m3", straps[v1] - 0.3, low, straps[v1] + 0.3, high)
         label("m3", v1, straps[v1], (low + high) / 2)
-        for row in (row_n, row_q, row_p):
+        for row in rows:
             bottom, upper = row["rails"][v1]
-            box("m2", straps[v1] - sign * 0.3, bottom, edge if row is row_q else (row["left"] if sign < 0 else row["right"]), upper)
+            box("m2", straps[v1] - sign * 0.3, bottom, row["left"] if sign < 0 else row["right"], upper)
             via_stack("m2", "m3", straps[v1] - 0.3, bottom, straps[v1] + 0.3, upper)
         bottom, upper = row_q["rails"][out]
-        box("m2", straps[out] - sign * 0.3, bottom, edge, upper)
+        box("m2", straps[out] - sign * 0.3, bottom, row_q["left"] if sign < 0 else row_q["right"], upper)
         via_stack("m2", "m3", straps[out] - 0.3, bottom, straps[out] + 0.3, upper)
         low, high = rails[out]
         box("m3", straps[out] - 0.3, bottom, straps[out] + 0.3, high)
@@ -355,7 +365,7 @@ def draw(path):
         box("m2", reach[0], low, reach[1], high)
 
         # gates: n pair to the lower capacitor, p pair to the middle one through a metal 4 line
-        plate_inner = x_cap + COUPLING_CAP + 0.3 if sign < 0 else x_cap - 0.3
+        plate_inner = sign * plate_in
         gate_n, gate_p = "GN" + side, "GP" + side
         y_bar, first, last = row_n["bars"][gate_n]
         tab_x = (plate_inner, plate_inner + 1.5) if sign < 0 else (plate_inner - 1.5, plate_inner)
@@ -367,8 +377,7 @@ def draw(path):
         via_stack("m1", "m3", *head)
         box("m3", head[0], head[1], head[2], cap_y[0])
 
-        line = plate_inner - sign * 2.5
-        line_x = (line - 0.35, line + 0.35)
+        line_x = (sign * line_at - 0.35, sign * line_at + 0.35)
         y_bar, first, last = row_p["bars"][gate_p]
         head = gate_heads["VBP"][0 if sign < 0 else 1]
         via_stack("m1", "m2", *head)
