@@ -19,6 +19,10 @@ rlogp logpsource logp 1k
 vlogn lognsource 0 0.72
 rlogn lognsource logn 1k
 
+* current probes for the driving-point capacitance of each switch-source node at the lo frequency
+iprobep 0 v1p dc 0 ac 1
+iproben 0 v1n dc 0 ac 0
+
 .control
 set num_threads=1
 save v(v1p) v(v1n)
@@ -27,5 +31,17 @@ let v1p = v(v1p)
 let v1n = v(v1n)
 echo "v1_v = $&v1p"
 echo "v1_v = $&v1n"
+
+* the rf halves carry ac 1 for the other benches; silence them here
+alter @vrfp[acmag]=0
+alter @vrfn[acmag]=0
+ac lin 1 2.5e9 2.5e9
+let cv1p = 1e15*imag(1/v(v1p))/(2*pi*2.5e9)
+echo "cv1_ff = $&cv1p"
+alter @iprobep[acmag]=0
+alter @iproben[acmag]=1
+ac lin 1 2.5e9 2.5e9
+let cv1n = 1e15*imag(1/v(v1n))/(2*pi*2.5e9)
+echo "cv1_ff = $&cv1n"
 .endc
 .end
