@@ -200,3 +200,83 @@ are not translated by the switching while the signal is scaled by 2/pi, so their
 10 MHz and multiplied by (pi/2)^2. The result, printed as nf_dsb_db, is an estimate and is labelled
 as one. The poly resistors do make noise in this analysis (the gate resistors and loads appear in
 the contributions).
+
+Core layout
+-----------
+
+``layout/core.py`` draws ``petfold_core`` from the kit's layers with klayout.db, because the kit's
+KLayout device generators are not usable here. ``make layout`` writes
+``build/gds/petfold_core.gds`` and ``make picture`` redraws ``doc/core_layout.png``. Every width,
+finger count, resistor length and capacitor size is a constant at the top of the script and must
+agree with ``cells/petfold_gm.spice`` and ``cells/petfold_quad.spice``. The rows, straps,
+capacitor columns and gate resistors are placed from those sizes.
+
+.. image:: core_layout.png
+
+The transistors form three rows in the middle of the core, from the bottom: M1 and M2, the quad,
+and M3 and M4 in their n-well. The loads sit above the pmos row. The gate resistors run in two
+straight rows along the bottom edge, with VBP and VBN in the middle and the gate ends under the
+capacitors. The MIM capacitors form a column on each side, the RFP side on the left (CCNP, CCPP and
+CSP from the bottom) and the RFN side mirrored on the right. A p-tap ring on VSS surrounds the core
+and p-tap strips run between the nmos rows. The core measures 93.7 um by 77.8 um.
+
+================ ================================================================ ==============================
+Devices          Arrangement                                                      Dummies
+================ ================================================================ ==============================
+M1, M2           one row, drain strips in the order ABBA ABBA ABBA between        one finger at each end, all
+                 shared VSS source strips                                         terminals on VSS
+M3, M4           the same on VDD, in the n-well                                   on VDD
+M5 to M8         one row of 48 fingers, drain strips alternating OUTP and OUTN,   one finger at each end,
+                 V1P sources for the outer six strips at each end and V1N for     shorted to OUTP
+                 the twelve between, so that all four switches have their
+                 centroid at the row centre and share V1P and V1N symmetrically
+RLP, RLN         one row of eight units in the order A B B A by series pairs      one unit at each end on VDD
+================ ================================================================ ==============================
+
+Each load is drawn as two series pairs of equal units in parallel, which keeps the value of one
+unit at every temperature, and ``cells/petfold_quad.spice`` lists the four units of each load so
+that LVS compares them one for one. Each row carries its nets on metal 2 rails across the fingers.
+V1P runs on a metal 3 strap left of the rows and V1N on a mirrored strap on the right, each joining
+its rails in all three rows, and OUTP and OUTN run on straps just outside them up to the load
+rails. The gates of each pair meet in contacted poly bars above and below the row. The nmos gates
+reach the bottom plate of their coupling capacitor through a metal 3 tab. The pmos gates reach
+their capacitor, which sits higher, through a metal 4 line that also takes the gate resistor. The
+top plates of each column are joined on metal 4 at the outer edge.
+
+========= ======= ====================================
+Port      Layer   Place
+========= ======= ====================================
+VDD       metal 1 n-tap strip between the pmos row and the loads
+VSS       metal 1 p-tap ring
+RFP, RFN  metal 4 top plates, outer edge of each column
+VBN, VBP  metal 1 middle of the gate resistor rows
+LOGP      metal 1 upper gate bar of the quad
+LOGN      metal 1 lower gate bar of the quad
+OUTP      metal 3 strap left of the rows
+OUTN      metal 3 strap right of the rows
+V1P, V1N  metal 3 straps beside the rows
+========= ======= ====================================
+
+``signoff run signoff/core.toml`` finds no DRC error in the kit's KLayout deck or in Magic's full
+rules, matches 26 devices and 12 ports in LVS, and catches the planted open V1 strap in LVS. The
+``core`` bench holds V1P and V1N at the planned static levels of the LO lines (1.28 V and 0.72 V,
+so that M5 and M8 conduct) and prints V1 and the driving-point capacitance of each V1 node at
+2.5 GHz. The figures below are from that run, on the extracted layout, capacitance only:
+
+============ ========== =========== ===========
+Corner       V1         C(V1P)      C(V1N)
+============ ========== =========== ===========
+tt           0.469 V    123.9 fF    97.4 fF
+ss_cold      0.449 V    116.9 fF    95.1 fF
+ff_hot       0.531 V    114.0 fF    90.1 fF
+============ ========== =========== ===========
+
+Every value is within the 300 fF that the V1 pole allows. The schematic gives 28.8 fF at tt
+(``signoff sim signoff/core.toml core --schematic``), so the layout adds 70 to 95 fF. The
+extracted wiring capacitance in the same run's netlist is 58.1 fF on V1P, 58.5 fF on V1N,
+38.1 fF on OUTP and 36.1 fF on OUTN.
+
+V1P reads more than V1N because M5 is on and OUTP carries the two quad dummies and one more end
+strip than OUTN. A run of the same deck with the two LO levels swapped, which is not part of the
+testbench, gave 100.5 fF on V1P and 126.1 fF on V1N at tt, so the difference alternates with the
+LO and averages out over a period.
