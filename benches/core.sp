@@ -1,4 +1,4 @@
-* petfold_core on its own: dc level of both switch-source nodes with one switch of each side on
+* petfold_core on its own: dc level and capacitance of both switch-source nodes, one switch of each side on
 .param vemf=0
 .include benches/match.inc
 

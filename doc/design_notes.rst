@@ -7,8 +7,9 @@ and M3 (pfet_01v8) sources Ip into it, both driven by the same RF input through 
 coupling capacitors. The difference In - Ip flows through the folded NMOS quad and its res_high_po
 loads, so the loads drop little DC while the signal current is the sum (gmn + gmp) v_rf. The
 technique and its equations are from "Low-voltage folded-switching mixer with current-reuse in
-0.18 um CMOS" (sections 2, 3, 5 and 6). Every figure below names the bench and corner that made it;
-all of them are from the schematic with estimated wire loads, because the core is not drawn yet.
+0.18 um CMOS" (sections 2, 3, 5 and 6). Every figure below names the bench and corner that made it.
+All of them are from the schematic with estimated wire loads, except those of the section on the
+core layout, which are from its extracted netlist.
 
 Blocks and ports
 ----------------
@@ -259,7 +260,7 @@ V1P, V1N  metal 3 straps beside the rows
 
 ``signoff run signoff/core.toml`` finds no DRC error in the kit's KLayout deck or in Magic's full
 rules, matches 26 devices and 12 ports in LVS, and catches the planted open V1 strap in LVS. The
-``core`` bench holds V1P and V1N at the planned static levels of the LO lines (1.28 V and 0.72 V,
+``core`` bench holds LOGP and LOGN at the planned static levels of the LO lines (1.28 V and 0.72 V,
 so that M5 and M8 conduct) and prints V1 and the driving-point capacitance of each V1 node at
 2.5 GHz. The figures below are from that run, on the extracted layout, capacitance only:
 
