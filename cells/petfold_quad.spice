@@ -7,7 +7,10 @@ xm6 OUTN LOGN V1P VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=48 nf=12 ad=6.96 as=8
 xm7 OUTP LOGN V1N VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
 xm8 OUTN LOGP V1N VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
 
-* loads, about 473 ohm, so 1 mA of In - Ip drops under 0.5 V
-xrlp VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=2.9
-xrln VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=2.9
+* loads, two 585 ohm units in parallel a side (292 ohm), so that In - Ip of 1.5 mA at sf_hot
+* drops under 0.5 V; the four units form one common-centroid array
+xrlpa VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=4.0
+xrlpb VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=4.0
+xrlna VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=4.0
+xrlnb VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=4.0
 .ends petfold_quad
