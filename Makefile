@@ -1,11 +1,14 @@
+SHELL := /bin/bash
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/petfold.toml
 BENCHES := gain offset op startup modes noise lostab
 LEVELS := -40,-30,-25,-20,-17,-14,-11,-8
 COMPRESSION_CORNERS := tt ss_cold fs_cold
+CROSSINGS := ss_cold_typres,ff_hot_lowvdd,ss_passives_low,ff_passives_high
+CROSSING_BENCHES := op startup modes gain
 
-.PHONY: results test unit signoff compression
+.PHONY: results test unit signoff compression crossings
 
 # signoff sim exits non-zero when a row misses, so every bench is run and the status comes last
 results:
@@ -40,3 +43,14 @@ compression:
 	  echo "$$corner $$(echo $$figures) $$(tr '\n' ' ' < $$table)" | tee -a results/compression.txt; \
 	  if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit 1; fi; \
 	done
+
+# each block's shortest bench once at the crossings of the ranges. a missed row is recorded in
+# the file like a met one and makes the target fail.
+crossings:
+	@echo "# written by make crossings: signoff sim benches/crossings.toml BENCH --corner $(CROSSINGS), for $(CROSSING_BENCHES)" > results/crossings.txt
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench 2>&1 | tee -a results/crossings.txt; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	exit $$status
