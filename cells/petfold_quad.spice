@@ -7,14 +7,14 @@ xm6 OUTN LOGN V1P VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=48 nf=12 ad=6.96 as=8
 xm7 OUTP LOGN V1N VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
 xm8 OUTN LOGP V1N VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
 
-* loads, 299 ohm a side, so that In - Ip of 1.5 mA at sf_hot drops under 0.5 V. each side is two
-* series pairs of equal units in parallel, which keeps the unit's value, for a common-centroid array
-xrlp1 VDD LOADP1 VSS sky130_fd_pr__res_high_po w=5.73 l=4.0
-xrlp2 LOADP1 OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=4.0
-xrlp3 VDD LOADP2 VSS sky130_fd_pr__res_high_po w=5.73 l=4.0
-xrlp4 LOADP2 OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=4.0
-xrln1 VDD LOADN1 VSS sky130_fd_pr__res_high_po w=5.73 l=4.0
-xrln2 LOADN1 OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=4.0
-xrln3 VDD LOADN2 VSS sky130_fd_pr__res_high_po w=5.73 l=4.0
-xrln4 LOADN2 OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=4.0
+* loads, four 1.2 kohm units in parallel a side (299 ohm), so that In - Ip of 1.5 mA at sf_hot drops
+* under 0.5 V; the eight units form one common-centroid array
+xrlp1 VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=9.25
+xrlp2 VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=9.25
+xrlp3 VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=9.25
+xrlp4 VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=9.25
+xrln1 VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=9.25
+xrln2 VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=9.25
+xrln3 VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=9.25
+xrln4 VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=9.25
 .ends petfold_quad

@@ -10,7 +10,7 @@ LENGTH = 0.15
 NMOS_W, NMOS_NF = 48, 12
 PMOS_W, PMOS_NF = 60, 12
 SWITCH_W, SWITCH_NF = 48, 12
-LOAD_W, LOAD_L = 5.73, 4.0
+LOAD_W, LOAD_L = 2.85, 9.25
 GATE_RES_W, GATE_RES_L = 0.69, 40
 COUPLING_CAP = 22.4
 SHUNT_CAP = 20
@@ -259,8 +259,8 @@ def draw(path):
         box("m1", left - 0.13, y0 - 1.08, left + 0.13, y0 + 1.0)
         box("m1", right - 0.13, y0 + width - 1.0, right + 0.13, y0 + width + 1.08)
 
-    # loads: four units each, two in series and two of those in parallel, dummies at the ends
-    load_nets = ["VDD", "VDD", "OUTP", "OUTN", "VDD", "VDD", "OUTN", "OUTP", "VDD", "VDD"]
+    # loads: four units each in parallel, ABBA ABBA, dummies at the ends
+    load_nets = ["VDD", "OUTP", "OUTN", "OUTN", "OUTP", "OUTP", "OUTN", "OUTN", "OUTP", "VDD"]
     units = len(load_nets)
     load_pitch = LOAD_W + 0.6
     load_x = -(units * load_pitch - 0.6) / 2
@@ -310,7 +310,7 @@ def draw(path):
     box("nwell", -well, ntap_low - 0.35, well, ntap_high + 0.35)
     label("m1", "VDD", 0, ntap_high)
 
-    # load wiring: bottom heads to VDD or a rail, top heads joined in pairs
+    # load wiring: bottom heads to VDD or a rail, top heads to one VDD strap
     rails = {"OUTP": (load_y + 0.15, load_y + 0.85), "OUTN": (load_y + 1.15, load_y + 1.85)}
     for u, net in enumerate(load_nets):
         bottom, upper = load_heads[u]
@@ -321,8 +321,7 @@ def draw(path):
             cut_array("via1", bottom[0] + 0.1, low + 0.06, bottom[2] - 0.1, high - 0.06, 0.15, 0.17)
         if u in (0, units - 1):
             box("m1", bottom[0], bottom[1], upper[2], upper[3])
-    for u in range(1, units - 1, 2):
-        box("m1", load_heads[u][1][0], load_heads[u][1][1], load_heads[u + 1][1][2], load_heads[u + 1][1][3])
+    box("m1", load_heads[0][1][0], load_heads[0][1][1], load_heads[-1][1][2], load_heads[-1][1][3])
 
     # columns of capacitors at both sides, rf on the outer edge
     cap_y = [6.5, 6.5 + COUPLING_CAP + 2.3, 6.5 + 2 * (COUPLING_CAP + 2.3)]
