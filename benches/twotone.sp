@@ -1,0 +1,27 @@
+* petfold two-tone intermodulation, 2.51 and 2.515 GHz at -25 dBm each
+.param prf_dbm=-25 loamp=1
+
+* each tone has prf_dbm available from the 100 ohm differential source
+.param level_dbm={prf_dbm}
+.param power_w={1e-3*pwr(10, level_dbm/10)}
+.param vemf={sqrt(200*power_w)}
+.include benches/match.inc
+.param vemf2={vemf}
+.include benches/lo.inc
+.include benches/harness.inc
+
+.include benches/supply.inc
+
+.control
+set num_threads=1
+save v(ifp) v(ifn) v(emfp) v(emfn)
+tran 5p 300n 99n 5p
+let emfp = v(emfp)
+let emfn = v(emfn)
+let ifp = v(ifp)
+let ifn = v(ifn)
+set wr_singlescale
+set wr_vecnames
+wrdata twotone.txt ifp ifn emfp emfn
+.endc
+.end
