@@ -13,10 +13,12 @@ WINDOW = 200e-9
 # a product further below its fundamental than this is lost in the simulator's tolerances and the
 # projection's leakage, so the intercept would only be a bound: raise the tone level instead
 MIN_IM3_DBC = -80.0
-# On an uneven grid the trapezoidal projection lets a line at the LO or twice the LO into the IM3
+
+# on an uneven grid the trapezoidal projection lets a line at the LO or twice the LO into the IM3
 # bins at about -90 dB of its own size with steps of a fortieth of the fastest tone's period, but at
-# -56 dB with an eighth. The LO feedthrough can exceed the IF tones, so the finer limit is held.
+# -56 dB with an eighth. the LO feedthrough can exceed the IF tones, so the finer limit is held.
 STEPS_PER_PERIOD = 40
+
 # an input tone under a tenth of the other, or an IF tone under 1% of its available input, counts
 # as missing
 MIN_TONE_RATIO = 0.1

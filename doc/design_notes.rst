@@ -190,6 +190,64 @@ pin. Its loaded Q is close to one, so by hand (2 wL over 50 ohm + wL/8) the matc
 of voltage gain without being sensitive to the capacitor corners. The ``gain`` bench at tt moved
 from 9.8 to 12.1 dB when the coil went from 2.9 to 3.6 nH and the shunt MIM from 1.15 to 0.8 pF.
 
+Two-tone intermodulation
+------------------------
+
+The ``twotone`` bench drives the whole circuit with two tones at 2.51 and 2.515 GHz, each with
+``prf_dbm`` (-25 dBm by default) available from the differential 100 ohm source. Each half of the
+source in ``match.inc`` carries a second generator in series with the first, silent unless a deck
+sets ``vemf2``, so ``emfp`` and ``emfn`` remain the total EMF. With the LO at 2.5 GHz the tones
+fall at 10 and 15 MHz and the third-order products 2 f1 - f2 and 2 f2 - f1 at 5 and 20 MHz. Every
+line repeats within 200 ns, so the transient runs for 300 ns with a 5 ps step limit and
+``benches/intermod.py`` reads exactly the last 200 ns, after 100 ns of lead-in.
+
+The script projects the differential IF onto each line and takes the available power of each tone
+from the EMF record. Each product is referred to the fundamental beside it (5 MHz to 10 MHz and
+20 MHz to 15 MHz), giving IIP3 = Pin + (P_fund - P_IM3)/2, where Pin is the mean of the two tone
+powers in dBm. This is exact for a cubic even with unequal tones. The lower of the two intercepts
+is printed as ``iip3_dbm``. The script prints nothing and fails when the window does not hold whole
+periods of every line, when a step in the window exceeds a fortieth of the fastest RF period
+(9.9 ps), when an input tone is under a tenth of the other, when an IF tone is under 1% of its
+available input voltage, or when a product lies more than 80 dB below its fundamental. At that
+depth the simulator's tolerances and the projection's leakage on the uneven time grid are no longer
+small against the product, so a more linear circuit needs a higher tone level instead.
+
+Note that second-order products fall on the same IF lines (f2 - f1 at 5 MHz and twice the 10 MHz
+IF at 20 MHz). They cancel in the differential output only as far as the circuit is balanced, so
+unequal low and high products point to such leakage. Both agree within 0.3 dB in every run below.
+
+=========== =========== ================= ========= ========
+Corner      IIP3        IM3 low, high     IF tone   Run time
+=========== =========== ================= ========= ========
+tt          -8.92 dBm   -32.2, -32.2 dBc  98.9 mV   61 s
+ss_cold     -9.84 dBm   -30.3, -30.6 dBc  52.9 mV   56 s
+sf_hot      -7.77 dBm   -34.5, -34.6 dBc  63.3 mV   57 s
+=========== =========== ================= ========= ========
+
+The figures are from the schematic with the LO buffer on VLOH, each from
+``signoff sim signoff/petfold.toml twotone --corner CORNER`` at -25 dBm a tone. The ff_hot and
+fs_cold corners have not been run. The row ``iip3_transistor`` (at least -8 dBm at every corner)
+is missed at tt and ss_cold.
+
+The products do not grow 3:1 with the tone level. From
+``signoff sim signoff/petfold.toml twotone --corner tt --at prf_dbm=-45,-40,-35,-30,-25`` (run as
+two sweeps):
+
+========== ========== ==========
+Level      IM3 low    IIP3
+========== ========== ==========
+-45 dBm    -66.2 dBc  -11.89 dBm
+-40 dBm    -57.2 dBc  -11.41 dBm
+-35 dBm    -47.8 dBc  -11.10 dBm
+-30 dBm    -39.0 dBc  -10.49 dBm
+-25 dBm    -32.2 dBc  -8.92 dBm
+========== ========== ==========
+
+A cubic would move the products by 10 dB relative to the fundamental for each 5 dB step. They
+move by 9.1, 9.4, 8.8 and 6.9 dB, so the intercept printed at -25 dBm is about 3 dB better than the
+one seen at small signal. A memoryless cubic with the one-tone 1 dB point of -14.0 dBm at tt
+(``make compression``) would put the intercept near -4.4 dBm.
+
 Noise estimate
 --------------
 
