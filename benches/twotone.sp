@@ -6,6 +6,7 @@
 .param power_w={1e-3*pwr(10, level_dbm/10)}
 .param vemf={sqrt(200*power_w)}
 .include benches/match.inc
+* second tone at the same level, set after match.inc because its silent default would win otherwise
 .param vemf2={vemf}
 .include benches/lo.inc
 .include benches/harness.inc
