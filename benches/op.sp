@@ -7,23 +7,44 @@
 
 .control
 set num_threads=1
-save v(xdut.v1p) v(xdut.v1n) v(xdut.xlobuf.vloh) i(vdd) v(xdut.outp) v(xdut.outn) v(xdut.logp) v(xdut.logn) v(vdd)
+save v(xdut.v1p) v(xdut.v1n) v(xdut.xlobuf.vlodc) i(vdd) v(xdut.outp) v(xdut.outn) v(xdut.logp) v(xdut.logn) v(vdd)
 tran 5p 30n 19n 5p
 
 meas tran v1p avg v(xdut.v1p) from=20n to=30n
 meas tran v1n avg v(xdut.v1n) from=20n to=30n
-meas tran vloh avg v(xdut.xlobuf.vloh) from=20n to=30n
+meas tran v1pmin min v(xdut.v1p) from=20n to=30n
+meas tran v1nmin min v(xdut.v1n) from=20n to=30n
+meas tran vlodc avg v(xdut.xlobuf.vlodc) from=20n to=30n
 meas tran isupply avg i(vdd) from=20n to=30n
 let idd = -isupply*1000
-echo "v1_v = $&v1p"
-echo "v1_v = $&v1n"
-echo "vloh_v = $&vloh"
-echo "idd_ma = $&idd"
 
+* headroom is the lower output less the higher V1 at each instant, so it never reads above the
+* drain-source voltage of whichever switch is on
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
+let outlow = outp - (outp gt outn)*(outp - outn)
+let v1high = v(xdut.v1p) + (v(xdut.v1n) gt v(xdut.v1p))*(v(xdut.v1n) - v(xdut.v1p))
+let room = outlow - v1high
+meas tran headroom min room from=20n to=30n
+
+* gate amplitude each way, the rms of the differential gate swing over two
 let logp = v(xdut.logp)
 let logn = v(xdut.logn)
+let gates = logp - logn
+meas tran gatemean avg gates from=20n to=30n
+let gatedev = (gates - gatemean)^2
+meas tran gatesquare avg gatedev from=20n to=30n
+let amplitude = sqrt(gatesquare)/2
+
+echo "v1_v = $&v1p"
+echo "v1_v = $&v1n"
+echo "v1_min_v = $&v1pmin"
+echo "v1_min_v = $&v1nmin"
+echo "headroom_v = $&headroom"
+echo "vlodc_v = $&vlodc"
+echo "lo_amp_v = $&amplitude"
+echo "idd_ma = $&idd"
+
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames

@@ -16,6 +16,8 @@ COLUMNS = {
 
 WINDOWS = {"gain": 100e-9, "offset": 10e-9, "quad": 10e-9}
 MIN_PHASES = 3
+# a differential gate swing below this cannot switch the quad
+MIN_SWING = 0.1
 
 
 class MeasurementError(Exception):
@@ -163,8 +165,17 @@ def measure_offset(record, flo, window, rsource):
     }
 
 
-def phase_ends(on):
-    return np.flatnonzero(on[:-1] & ~on[1:])
+def phase_ends(on, time, shortest):
+    # last sample of every run of on that lasts at least shortest, so that a peak coupled onto
+    # an edge does not count as a phase
+    edges = np.diff(on.astype(int))
+    starts = np.flatnonzero(edges == 1) + 1
+    ends = np.flatnonzero(edges == -1)
+    if on[0]:
+        starts = np.concatenate(([0], starts))
+    ends = ends[ends >= starts[0]] if len(starts) else ends[:0]
+    starts = starts[:len(ends)]
+    return ends[time[ends] - time[starts] >= shortest]
 
 
 def measure_quad(record, flo, window, rl):
@@ -174,13 +185,18 @@ def measure_quad(record, flo, window, rl):
     time = record["time"]
     t0, t1 = last_window(time, window, (flo,))
     inside = (time >= t0) & (time <= t1)
-    logp, logn = record["logp"][inside], record["logn"][inside]
-    # the high level is a percentile, so that short peaks coupled back from the quad do not set it
-    high = np.percentile(np.maximum(logp, logn), 90)
-    if high <= 0:
-        raise MeasurementError("the lo lines never go high")
-    phase_p = phase_ends((logp > 0.8 * high) & (logn < 0.2 * high))
-    phase_n = phase_ends((logn > 0.8 * high) & (logp < 0.2 * high))
+    # the gate lines ride on a dc level of their own, so the phases come from their difference,
+    # judged against its own swing. percentiles keep short peaks coupled back from the quad out.
+    difference = (record["logp"] - record["logn"])[inside]
+    high = np.percentile(difference, 90)
+    low = np.percentile(difference, 10)
+    swing = high - low
+    if swing < MIN_SWING:
+        raise MeasurementError(
+            f"the lo lines differ by a swing of {swing:g} V, less than {MIN_SWING:g} V")
+    shortest = 0.25 / flo
+    phase_p = phase_ends(difference > low + 0.8 * swing, time[inside], shortest)
+    phase_n = phase_ends(difference < low + 0.2 * swing, time[inside], shortest)
     if min(len(phase_p), len(phase_n)) < MIN_PHASES:
         raise MeasurementError(
             f"only {len(phase_p)} and {len(phase_n)} clean lo phases in the window, {MIN_PHASES} are needed")

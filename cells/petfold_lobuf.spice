@@ -1,53 +1,4 @@
-* petfold_lobuf: current-mode lo buffer, last stage on the replica rail VLOH
-
-* replica rail VLOH, regulated from VDD
-.subckt petfold_vloh VDD VSS VBN VBP ON VLOH FB
-
-* replica of M1 and M3 at 1/16, about 60 uA of In - Ip
-xmrn sum VBN tailr VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmrs tailr ON VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrp sum VBP VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3.75 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-
-* difference mirror, wide so its drain stays high when cold
-xmdd sum sum VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=16 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xmdm ref sum VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=16 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xmdo sum ON VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* switch replica at the same density, standing on the resistor that sets the V1 target
-xmsw ref ref src VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrv1 src VSS VSS sky130_fd_pr__res_high_po w=0.69 l=11.5
-
-* error amplifier, diode loads keep the pass gate fast
-* The cross-coupled pair cancels part of the diode conductance to raise the gain. Keep it narrower
-* than the diodes, since an equal pair latches.
-xmia pg ref tail VSS sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xmib pf FB tail VSS sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xmla pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlb pf pf VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmxa pg pf VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xmxb pf pg VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xmt tail VBN tails VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3.4 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xmts tails ON VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpo pg ON VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* pass device, mirrors the ref-side load 30 to 1
-xmpass VLOH pg VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=120 nf=24 ad=17.4 as=18.8 pd=127 ps=138
-
-* decoupling, sets the dominant pole and carries the 2.5 GHz charge of the last stage
-xcd1 VLOH VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcd2 VLOH VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcd3 VLOH VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcd4 VLOH VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcd5 VLOH VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcd6 VLOH VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-.ends petfold_vloh
-
-.subckt petfold_lodrive VLOH VSS IN OUT
-* strong enough to pull a quad gate line through VSS in half a period
-xmn OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* about 160 ps rise into the quad at tt, since a wider one costs the pre-driver more than it gains
-xmp OUT IN VLOH VLOH sky130_fd_pr__pfet_01v8_lvt l=0.35 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-.ends petfold_lodrive
+* petfold_lobuf: cmos lo buffer on vdd, ac-coupled into gate lines biased at vlodc
 
 .subckt petfold_lobuf VDD VSS LOP LON LOGP LOGN VBN VBP EN PD
 
@@ -60,9 +11,6 @@ xmpa norm enb VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.
 xmpb ON PD norm VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmon ONB ON VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmop ONB ON VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* rail, left floating when off because a pull-down would draw the pass leakage
-xvloh VDD VSS VBN VBP ON VLOH VLOH petfold_vloh
 
 * input pair
 xcinp LOP gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -114,11 +62,49 @@ xm6pp b6p b5p VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd
 xm6nn b6n b5n VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm6pn b6n b5n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xm3np b3p b6p VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm3pp b3p b6p VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xm3pp b3p b6p VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
 xm3nn b3n b6n VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm3pn b3n b6n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xm3pn b3n b6n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
 
-* outputs
-xdrp VLOH VSS b3p LOGP petfold_lodrive
-xdrn VLOH VSS b3n LOGN petfold_lodrive
+
+* gate-line coupling, 77 fF for cc/(cc + cgate) near 0.37 against 0.13 pF of gate and wiring
+xccp b3p LOGP sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xccn b3n LOGN sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* about 15 kohm, so rb (cc + cgate) is near 3.2 ns
+xrbp VLODC LOGP VSS sky130_fd_pr__res_high_po w=0.35 l=14.5
+xrbn VLODC LOGN VSS sky130_fd_pr__res_high_po w=0.35 l=14.5
+
+* vlodc replica
+* The copies of M1 and M3 sum (In - Ip)/12 at node sum. The cascode runs at a third of the switch
+* density, so it holds sum near V1's average rather than at a high drain voltage.
+* m1 at 1/12, one 4 um finger
+xmrn sum VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* m3 at 1/12, one 5 um finger
+xmrp sum VBP VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* six switches at 1/12, three times the switch width for (In - Ip)/12
+xmcas top cas sum VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* 1:1 mirror of the difference, long for its output near vdd - 0.25 v at 1.35 v
+xmpd top top VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmpo cas top VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* lifts the cascode gate about 0.1 v above vlodc, so sum sits near V1's average, not its crossing
+xrs cas VLODC VSS sky130_fd_pr__res_high_po w=0.69 l=1.5
+* two switches at 1/12, so (In - Ip)/12 gives the crossing's density of (In - Ip)/2 per switch
+xmsw VLODC VLODC target VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* native diode sets the V1 target, about 0.25 v at 85 ua, falling with temperature and thresholds
+xmt target target VSS VSS sky130_fd_pr__nfet_03v3_nvt l=0.8 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* replica start-up
+* The replica also holds with almost no current, where the M1 copy is in triode. While vlodc is
+* low the detector pulls the mirror's diode down until the loop takes over.
+* weak pull-up of about 1 ua
+xsul det ONB VDD VDD sky130_fd_pr__pfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trips with vlodc near 0.7 v
+xsudet det VLODC VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, holds the injector off when ON is low
+xsuoff det ONB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tens of ua while det is high
+xsuinj top det VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* decoupling, about 0.25 pF
+xcdec VLODC VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 .ends petfold_lobuf

@@ -16,20 +16,21 @@ VDD = 1.5
 TAU = 50e-12
 
 
-def lo_line(time, phase, high=1.08, edge=50e-12):
-    # trapezoidal lo with finite edges, high for the first half period when phase is 0
+def lo_line(time, phase, centre=0.95, amplitude=0.28, edge=50e-12):
+    # trapezoidal lo about centre with finite edges, high for the first half period when phase is 0
     position = ((time * FLO + phase) % 1.0) / FLO
     half = 0.5 / FLO
     rise = np.clip(position / edge, 0, 1)
     fall = np.clip((position - half) / edge, 0, 1)
-    return high * (rise - fall)
+    return centre + amplitude * (2 * (rise - fall) - 1)
 
 
-def quad_record(side_p, side_n, load_p=460.0, load_n=440.0, stop=20e-9, step=1e-12):
+def quad_record(side_p, side_n, load_p=460.0, load_n=440.0, stop=20e-9, step=1e-12, centre=0.95,
+                amplitude=0.28):
     time = np.arange(0, stop + step / 2, step)
-    logp = lo_line(time, 0.0)
-    logn = lo_line(time, 0.5)
-    share = logp / (logp + logn + 1e-12)
+    logp = lo_line(time, 0.0, centre, amplitude)
+    logn = lo_line(time, 0.5, centre, amplitude)
+    share = (logp - logn + 2 * amplitude) / (4 * amplitude)
     into_p = share * side_p + (1 - share) * side_n
     into_n = share * side_n + (1 - share) * side_p
     outp = np.empty_like(time)
@@ -87,10 +88,31 @@ def test_coupled_peaks_do_not_set_the_high_level():
     assert values[1][1] == pytest.approx(0.8, abs=0.02)
 
 
+@pytest.mark.parametrize("centre", [0.3, 0.95, 1.3])
+def test_common_level_of_the_lines_does_not_matter(centre):
+    values = spectrum.measure_quad(quad_record(1.2e-3, 0.8e-3, centre=centre), FLO, 10e-9, 450.0)
+    assert values[0][1] == pytest.approx(1.2, abs=0.02)
+    assert values[1][1] == pytest.approx(0.8, abs=0.02)
+
+
+def test_swapped_lines_swap_the_sides():
+    record = quad_record(1.2e-3, 0.8e-3)
+    record["logp"], record["logn"] = record["logn"], record["logp"]
+    values = spectrum.measure_quad(record, FLO, 10e-9, 450.0)
+    assert values[0][1] == pytest.approx(0.8, abs=0.02)
+    assert values[1][1] == pytest.approx(1.2, abs=0.02)
+
+
 def test_still_lo_fails():
     record = quad_record(1.0e-3, 1.0e-3)
-    record["logp"] = np.full_like(record["time"], 0.54)
-    record["logn"] = np.full_like(record["time"], 0.54)
+    record["logp"] = np.full_like(record["time"], 0.95)
+    record["logn"] = np.full_like(record["time"], 0.95)
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.measure_quad(record, FLO, 10e-9, 450.0)
+
+
+def test_weak_lo_fails():
+    record = quad_record(1.0e-3, 1.0e-3, amplitude=0.02)
     with pytest.raises(spectrum.MeasurementError):
         spectrum.measure_quad(record, FLO, 10e-9, 450.0)
 
