@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/petfold.toml
-BENCHES := gain offset op startup modes noise lostab
+BENCHES := gain offset op startup modes noise lobuf
 LEVELS := -40,-30,-25,-20,-17,-14,-11,-8
 COMPRESSION_CORNERS := tt ss_cold fs_cold
 

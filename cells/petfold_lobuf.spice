@@ -52,7 +52,7 @@ xmhead head ONB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=6 ad=3.48 as=4.64
 xmd2p b2p ONB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd2n b2n ONB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pre-drivers, fanout near 2 to 3 toward the last stage
+* pre-drivers, fanout near 2 to 3
 xm5np b5p b2p VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm5pp b5p b2p VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xm5nn b5n b2n VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -61,11 +61,12 @@ xm6np b6p b5p VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3 nf=1 ad=0.87 as=0.8
 xm6pp b6p b5p VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xm6nn b6n b5n VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm6pn b6n b5n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* last stage, on vdd
+* pmos at four times the nmos, so the rising edge into Cc keeps up with the falling one at ss_cold
 xm3np b3p b6p VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm3pp b3p b6p VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
 xm3nn b3n b6n VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm3pn b3n b6n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
-
 
 * gate-line coupling, 77 fF for cc/(cc + cgate) near 0.37 against 0.13 pF of gate and wiring
 xccp b3p LOGP sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -81,7 +82,7 @@ xrbn VLODC LOGN VSS sky130_fd_pr__res_high_po w=0.35 l=14.5
 xmrn sum VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * m3 at 1/12, one 5 um finger
 xmrp sum VBP VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* six switches at 1/12, three times the switch width for (In - Ip)/12
+* three times xmsw at the same current, so sum sits above the crossing
 xmcas top cas sum VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 * 1:1 mirror of the difference, long for its output near vdd - 0.25 v at 1.35 v
 xmpd top top VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -90,15 +91,16 @@ xmpo cas top VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=16 nf=4 ad=2.32 as=3.48
 xrs cas VLODC VSS sky130_fd_pr__res_high_po w=0.69 l=1.5
 * two switches at 1/12, so (In - Ip)/12 gives the crossing's density of (In - Ip)/2 per switch
 xmsw VLODC VLODC target VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* native diode sets the V1 target, about 0.25 v at 85 ua, falling with temperature and thresholds
-xmt target target VSS VSS sky130_fd_pr__nfet_03v3_nvt l=0.8 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* The V1 target is the gate voltage of a native diode, about 0.26 v at 85 ua. It falls as the
+* thresholds fall and as the temperature rises, which keeps V1 low where In - Ip is high.
+xmt target target VSS VSS sky130_fd_pr__nfet_03v3_nvt l=0.8 w=9 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
 
 * replica start-up
 * The replica also holds with almost no current, where the M1 copy is in triode. While vlodc is
 * low the detector pulls the mirror's diode down until the loop takes over.
-* weak pull-up of about 1 ua
+* weak pull-up
 xsul det ONB VDD VDD sky130_fd_pr__pfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* trips with vlodc near 0.7 v
+* trips with vlodc between 0.5 and 0.75 v over the corners, below the running level
 xsudet det VLODC VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, holds the injector off when ON is low
 xsuoff det ONB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
