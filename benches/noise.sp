@@ -1,5 +1,5 @@
 * petfold double-sideband noise figure, an estimate from .noise with the switches held
-.param vemf=0 lohigh=1.236 lolow=0.672
+.param vemf=0 lohigh=1.253 lolow=0.689
 .include benches/match.inc
 
 * blocks instanced one by one, because the lo buffer cannot hold the switches still
@@ -14,7 +14,7 @@ rload ifp ifn 1k
 cloadp ifp 0 2p
 cloadn ifn 0 2p
 
-* gate levels of the running LO at tt, Vlodc (0.954 V) plus and minus the gate amplitude (0.282 V),
+* gate levels of the running LO at tt, Vlodc (0.971 V) plus and minus the gate amplitude (0.282 V),
 * from the op bench on the schematic
 vhigh logp 0 {lohigh}
 vlow logn 0 {lolow}

@@ -27,24 +27,16 @@ let v1high = v(xdut.v1p) + (v(xdut.v1n) gt v(xdut.v1p))*(v(xdut.v1n) - v(xdut.v1
 let room = outlow - v1high
 meas tran headroom min room from=20n to=30n
 
-* gate amplitude each way, the rms of the differential gate swing over two
-let logp = v(xdut.logp)
-let logn = v(xdut.logn)
-let gates = logp - logn
-meas tran gatemean avg gates from=20n to=30n
-let gatedev = (gates - gatemean)^2
-meas tran gatesquare avg gatedev from=20n to=30n
-let amplitude = sqrt(gatesquare)/2
-
 echo "v1_v = $&v1p"
 echo "v1_v = $&v1n"
 echo "v1_min_v = $&v1pmin"
 echo "v1_min_v = $&v1nmin"
 echo "headroom_v = $&headroom"
 echo "vlodc_v = $&vlodc"
-echo "lo_amp_v = $&amplitude"
 echo "idd_ma = $&idd"
 
+let logp = v(xdut.logp)
+let logn = v(xdut.logn)
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames

@@ -21,16 +21,14 @@ petfold_core    VDD VSS RFP RFN VBN VBP LOGP LOGN OUTP OUTN    petfold_gm and pe
                 V1P V1N
 petfold_gm      VDD VSS RFP RFN VBN VBP V1P V1N                M1 to M4, coupling and shunt MIM, gate resistors
 petfold_quad    VDD VSS V1P V1N LOGP LOGN OUTP OUTN            M5 to M8, both RL
-petfold_lobuf   VDD VSS LOP LON LOGP LOGN VBN VBP EN PD        LO buffer, VLOH regulator (``petfold_vloh``)
-                                                               and last stage (``petfold_lodrive``)
+petfold_lobuf   VDD VSS LOP LON LOGP LOGN VBN VBP EN PD        LO buffer on VDD, gate-line coupling and bias,
+                                                               Vlodc replica
 petfold_biasn   VDD VSS EN PD VBN                              constant-gm generator for Vrfdcn
 petfold_biasp   VDD VSS EN PD VBP                              constant-gm generator for Vrfdcp
 petfold_ifbuf   VDD VSS OUTP OUTN IFP IFN VBN EN PD            nfet_01v8_lvt followers and sinks
 =============== ============================================== ==============================================
 
-The ports are those of the plan. ``petfold_lobuf.spice`` also holds two subcircuits of its own,
-``petfold_vloh`` and ``petfold_lodrive``, so that the stability testbench can break the VLOH loop at
-the regulator's feedback port while the product ties that port to VLOH.
+The ports are those of the plan.
 
 Modes
 -----
@@ -40,27 +38,27 @@ PD       EN       State
 ======== ======== =========================================================================
 low      high     normal operation
 low      low      standby: generators run, VBN at VSS and VBP at VDD, LO and IF buffers off
-high     any      power-down: every branch cut, LOGP and LOGN at VSS
+high     any      power-down: every branch cut
 ======== ======== =========================================================================
 
 EN and PD are decoded by static CMOS gates inside each block. Releasing PD restarts both
-generators through their sensing start-up, exactly as a supply ramp does.
+generators through their sensing start-up, exactly as a supply ramp does. In standby and
+power-down the Vlodc replica carries no current, so Vlodc and both gate lines discharge toward
+VSS.
 
 Supply range
 ------------
 
-Two stacks set the lowest supply. The quad needs V1 + Vgs,sw below the LO high level, and the LO
-high level, VLOH, needs the pass device of its regulator below VDD. The output needs
-RL (In - Ip) + Vgs of the follower + Vdsat of its sink, with room for the IF swing. SKY130's
-thresholds are high (an nfet_01v8_lvt at 0.15 um needs 0.68 V for 10 uA/um at tt, ``devices``
-bench), so at 1 V
-neither stack fits. At tt the ``op`` bench gives VLOH - V1 = 0.89 V, so the quad stack needs about
-1.2 V with the V1 target near 0.3 V, and the regulator's pass device needs about 0.2 V more. The
-output stack needs about 0.6 V of load drop and, by hand, 0.6 to 0.7 V for the follower and 0.15 V
-for the sink.
-Both fit at 1.5 V, and both are at their limit at 1.35 V, where the corners below still miss. The
-M1 and M3 stack itself does not limit the supply, because the two devices are biased separately
-through their own coupling capacitors.
+Two stacks set the lowest supply. The gate lines are AC-coupled, so their high level is not
+limited by a rail, and the quad's limit is the drain of the switch that is on. VDD must exceed
+RL (In - Ip) + Vdsat of the switch + V1 + the IF peak. The output needs RL (In - Ip) + Vgs of the
+follower + Vdsat of its sink, with room for the IF swing. SKY130's thresholds are high (an
+nfet_01v8_lvt at 0.15 um needs 0.68 V for 10 uA/um at tt, ``devices`` bench), so at 1 V neither
+stack fits. At 1.35 V the ``op`` bench gives a switch drain headroom of 0.320 V at ss_cold and
+0.382 V at sf_hot, where the switch that is on has a vdsat of 0.124 V and 0.171 V. The output stack
+needs about 0.6 V of load drop and, by hand, 0.6 to 0.7 V for the follower and 0.15 V for the
+sink, which fits at 1.35 V with little to spare. The M1 and M3 stack itself does not limit the
+supply, because the two devices are biased separately through their own coupling capacitors.
 
 Why nfet_01v8_lvt in the transconductor
 ---------------------------------------
@@ -124,77 +122,149 @@ mismatch of the M1 and M3 copies themselves. The 3% budget of the plan is not me
 3% would need about 1.1 mA in that diode. The budget's purpose holds: In - Ip stays above 0.5 mA
 at three sigma, and rows quad_mc and v1_mc check every one of 30 seeds.
 
-LO buffer and VLOH
-------------------
+LO path
+-------
 
-V1 = V_LO,high - Vgs,sw, so the LO high level sets the switch-source node. The last LO stage
-(``petfold_lodrive``) therefore runs from a local rail VLOH and not from VDD. The regulator
-``petfold_vloh`` copies M1 and M3 at 1/16 (gates on VBN and VBP), mirrors their difference
-(In - Ip)/16 into a diode-connected switch copy standing on a res_high_po, and regulates VLOH to
-that copy's gate voltage with a pfet_01v8_lvt pass device (w = 120 um) and a one-stage amplifier
-with diode and cross-coupled loads. About 15 pF of MIM on VLOH sets the dominant pole. Ahead of the
-last stage, the LO pins are coupled into an nfet_01v8_lvt differential pair with res_high_po loads
-and a tail from VBN, which keeps its gain at 1.35 V. A split-bias inverter, with its nfet and pfet
-gates coupled separately and biased from VBN and VBP, and three inverters on VDD follow.
+The LO pins are coupled into an nfet_01v8_lvt differential pair with res_high_po loads and a tail
+from VBN, which keeps its gain at 1.35 V. A split-bias inverter follows, with its nfet and pfet
+gates coupled separately and biased from VBN and VBP, then two pre-drivers and the last stage, all
+on VDD. The last stage drives each quad gate line through a MIM coupling capacitor Cc, and each
+line is biased from the node Vlodc through a res_high_po Rb. The lines therefore cross near Vlodc
+whatever the supply, and V1 at a crossing is Vlodc less the switch's Vgs at (In - Ip)/2.
 
-The ``op`` bench (20 to 30 ns of a transient with the LO running) gives:
+=================================== ============ ==================================================
+Quantity                            Value        Source
+=================================== ============ ==================================================
+Cc                                  76.6 fF      6 x 6 um cap_mim_m3_1, the kit's model at typical
+Cgate (two switch gates and wiring) 0.14 pF      by hand, with the 30 fF estimate ``cwlogp``
+A = VDD Cc / (2 (Cc + Cgate))       0.265 V      formula at 1.5 V
+A, measured at tt                   0.282 V      ``op`` waveform
+A, measured at fs_cold (1.65 V)     0.319 V      ``op`` waveform
+A, measured at sf_hot (1.35 V)      0.253 V      ``op`` waveform
+Rb                                  15.4 kohm    w = 0.35 um, l = 14.5 um, the kit's model equations
+Rb (Cc + Cgate)                     3.3 ns       from the two lines above
+=================================== ============ ==================================================
 
-=========== ========= ========= ========= ==========
-Corner      V1        VLOH      In - Ip   Supply
-=========== ========= ========= ========= ==========
-tt          0.290 V   1.182 V   1.28 mA   6.40 mA
-ss_cold     0.086 V   1.015 V   0.48 mA   3.67 mA
-ff_hot      0.489 V   1.356 V   1.54 mA   9.14 mA
-fs_cold     0.406 V   1.297 V   1.27 mA   6.57 mA
-sf_hot      0.153 V   1.066 V   0.89 mA   5.53 mA
-=========== ========= ========= ========= ==========
+The measured A is a quarter of the span between the 10th and 90th percentiles of LOGP - LOGN over
+20 to 30 ns of the ``op`` record (schematic). It is above the formula because a switch that is off
+has less gate capacitance than the estimate. The last stage's pfet is four times its nfet, so that
+the rising edge keeps up with the falling one at ss_cold. A slow rising edge makes the lines cross
+low and pulls V1 down at every edge.
 
-In - Ip is the ``quad`` measurement of the loads, read at the end of each clean LO phase. The
-supply current is the whole chip's. At 1.35 V (ss_cold, sf_hot) two faults remain. The last stage
-does not pull the quad gates up to VLOH within half a period, and the regulator's reference falls
-when cold, because the V1 target is (In - Ip)/16 times a resistor and the replica copies sit at a
-drain voltage near 1 V while M1 sits at V1. V1 then falls below 0.2 V, M1 leaves saturation and
-the quad current drops. The v1 row misses at 7 of its 20 points (worst 0.048 V, sf_hot at -25 C
-and 1.35 V) and is listed in ``signoff/pending``. With the LO held at DC the chip draws 3.26 mA
-at tt (``modes`` bench, active_ma) and 6.40 mA with it running (``op``). The difference of 3.1 mA is
-the switching current of the LO path and of the quad gates, well above the plan's 1.2 mA for the
-whole LO buffer (by hand, charging the quad gates alone takes about 0.8 mA at 2.5 GHz). The whole
-chip stays within 7 mA at tt.
+Vlodc replica
+~~~~~~~~~~~~~
 
-The ``lostab`` bench breaks the regulator loop at its feedback port in AC only, with the real
-generators and a resistor for the running load. The phase margin is 56 to 67 degrees over the
-five corners (row vloh_stability).
+Vlodc is the V1 target plus the switch's Vgs at the crossing's current density. A replica makes it
+without an amplifier:
+
+========== ============================ ===================================================
+Device     Ratio                        Role
+========== ============================ ===================================================
+xmrn       M1 at 1/12 (w = 4 um)        sinks In/12 from node sum, gate on VBN
+xmrp       M3 at 1/12 (w = 5 um)        sources Ip/12 into sum, gate on VBP
+xmcas      three times xmsw (w = 24 um) cascode that holds sum near V1's average
+xmpd, xmpo 1:1                          mirror the difference (In - Ip)/12 into Vlodc
+xrs        1.23 kohm                    lifts the cascode gate about 0.1 V above Vlodc
+xmsw       two switches at 1/12 (w = 8) diode at the crossing's density, (In - Ip)/2 a switch
+xmt        nfet_03v3_nvt, w = 9, l = 0.8 diode whose gate voltage is the V1 target
+========== ============================ ===================================================
+
+These ratios follow the sizes of M1, M3 and the switches, and must be rescaled with them. The
+copies' drains sit at node sum, 0.399 V at tt against a V1 average of 0.416 V, because a 0.15 um
+device loses current quickly once its drain falls toward the crossing level. The V1 target is the
+gate voltage of a native diode (0.268 V at tt, 0.259 V at ss_cold and 0.274 V at ff_hot in runs of
+the ``op`` deck with the replica's nodes saved). It moves little with the replica current and falls
+as the thresholds fall and as the temperature rises, so it works against the rise of In - Ip.
+
+The replica also holds a state with almost no current, in which the M1 copy is in triode. A
+detector pulls the mirror's diode down while Vlodc is below its trip point (0.5 to 0.75 V over the
+corners, below the lowest running Vlodc of 0.845 V). In a run of the ``startup`` deck with Vlodc
+saved at ss_cold, -25 C and 1.35 V, Vlodc is within 13 mV of its final 1.010 V 0.5 us after PD
+falls. In the same run with the detector's pull-down disabled, Vlodc was still at 0.36 V 1 us
+after PD fell.
+
+Vlodc has only 0.25 pF of MIM. With the LO held at DC both last-stage outputs rest at VDD, so when
+the LO starts both lines step down together and draw charge from Vlodc. A small capacitor lets the
+replica restore Vlodc inside the testbenches' 20 ns lead-in. In a run of the ``op`` deck at ss_cold
+with the record started at 0 ns, the average of V1 over 20 to 22 ns is within 2 mV of its average
+over 28 to 30 ns. The replica has no amplifier loop, so there is no stability testbench for it.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+``signoff sim signoff/petfold.toml op --corner tt,ss_cold,ff_hot,fs_cold,sf_hot`` on the
+schematic, averages and extremes over 20 to 30 ns with the LO running:
+
+=========== ========== ========== ========== ========== ========== ==========
+Corner      V1 avg     V1 min     Vlodc      Headroom   In - Ip    Supply
+=========== ========== ========== ========== ========== ========== ==========
+tt          0.416 V    0.339 V    0.971 V    0.432 V    1.24 mA    6.01 mA
+ss_cold     0.388 V    0.255 V    1.010 V    0.320 V    1.11 mA    4.33 mA
+ff_hot      0.442 V    0.398 V    0.923 V    0.605 V    1.18 mA    7.93 mA
+fs_cold     0.512 V    0.425 V    1.101 V    0.507 V    1.20 mA    5.88 mA
+sf_hot      0.327 V    0.258 V    0.845 V    0.382 V    1.22 mA    5.84 mA
+=========== ========== ========== ========== ========== ========== ==========
+
+Both sides read the same without mismatch. Headroom is the lowest of min(OUTP, OUTN) -
+max(V1P, V1N), which never reads above the drain-source voltage of the switch that is on. In - Ip is
+the ``quad`` measurement of the loads, read at the end of each clean LO phase. Over the 20 points of
+the temperature and supply box, the V1 average stays between 0.327 V (sf_hot) and 0.512 V (fs_cold,
+-25 C, 1.65 V), the V1 minimum is lowest at 0.206 V (sf, -25 C, 1.35 V) and the headroom at
+0.283 V (ss, 70 C, 1.35 V). The switch vdsat comes from a run of the ``op`` deck on the schematic
+with ``@m.xdut.xcore.xquad.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]`` saved, the largest value over
+20 to 30 ns.
+
+Supply current by block
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``lobuf`` bench gives each block its own supply source, with the LO running, the RF silent and
+the core as the LO buffer's load (``signoff sim signoff/petfold.toml lobuf --corner tt``,
+schematic):
+
+================ ========= =========
+Block            Current   Budget
+================ ========= =========
+core             3.23 mA   3.3 mA
+LO buffer        1.48 mA   1.4 mA
+IF buffer        0.81 mA   1.0 mA
+generators       0.49 mA   0.6 mA
+total            6.01 mA   6.3 mA
+================ ========= =========
+
+The total equals the ``op`` bench's idd_ma at tt. With the LO held at DC the chip draws 4.69 mA at
+tt (``modes`` bench, active_ma), because the lines then rest at Vlodc and the quad still runs.
 
 Output stack
 ------------
 
-The loads are res_high_po of 473 ohm (w = 2.85 um, l = 2.9 um), so In - Ip of 1.28 mA at tt drops
-about 0.6 V. The followers are nfet_01v8_lvt of w = 60 um at about 0.42 mA each, with sinks that copy
+The loads are res_high_po of 473 ohm (w = 2.85 um, l = 2.9 um), so In - Ip of 1.24 mA at tt drops
+about 0.59 V. The followers are nfet_01v8_lvt of w = 60 um at about 0.42 mA each, with sinks that copy
 M1 from VBN. The IF output therefore sits near VDD - 0.6 V - Vgs of the follower, and at 1.35 V
-the output stack is at its limit. The gain there falls mostly because the quad is starved (In - Ip
-of 0.48 mA at ss_cold and 0.89 mA at sf_hot in ``op``), as the LO section describes.
+the output stack is at its limit.
 
-=========== ========= ========
-Corner      Gain      NF (est.)
-=========== ========= ========
-tt          12.11 dB  11.0 dB
-ss_cold      6.66 dB  14.0 dB
-ff_hot      13.40 dB   8.6 dB
-fs_cold     13.43 dB  10.0 dB
-sf_hot       8.10 dB  12.8 dB
-=========== ========= ========
+=========== ============ ============== ==========
+Corner      Gain         Gain, LO -3 dB NF (est.)
+=========== ============ ============== ==========
+tt          15.17 dB     15.28 dB       11.1 dB
+ss_cold     12.96 dB     13.31 dB       14.0 dB
+ff_hot      15.95 dB     15.98 dB        8.7 dB
+fs_cold     16.07 dB     16.20 dB       10.0 dB
+sf_hot      13.57 dB     13.66 dB       13.8 dB
+=========== ============ ============== ==========
 
-The gain is from the ``gain`` bench at -40 dBm available, the noise figure from the ``noise``
-bench. The input match uses a 3.6 nH coil (Q of 8) against 0.8 pF of on-chip shunt MIM on each
-pin. Its loaded Q is close to one, so by hand (2 wL over 50 ohm + wL/8) the match gives about 6 dB
-of voltage gain without being sensitive to the capacitor corners. The ``gain`` bench at tt moved
-from 9.8 to 12.1 dB when the coil went from 2.9 to 3.6 nH and the shunt MIM from 1.15 to 0.8 pF.
+The gain is from the ``gain`` bench at -40 dBm available, with the LO at its nominal level and with
+``--at loamp=0.708``, and the noise figure from the ``noise`` bench, all on the schematic. With the
+LO 3 dB weaker the gain is at least as high as at the nominal level at every corner. The input
+match uses a 3.6 nH coil (Q of 8) against 0.8 pF of on-chip shunt MIM on each pin. Its loaded
+Q is close to one, so by hand (2 wL over 50 ohm + wL/8) the match gives about 6 dB of voltage gain
+without being sensitive to the capacitor corners.
 
 Noise estimate
 --------------
 
-ngspice has no periodic noise analysis, so the ``noise`` bench holds the switches (LOGP at the
-typical VLOH, LOGN at VSS) and runs .noise at 2.51 GHz and at 10 MHz. The source, transconductor and
+ngspice has no periodic noise analysis, so the ``noise`` bench holds the switches and runs .noise
+at 2.51 GHz and at 10 MHz. LOGP is held at 1.253 V and LOGN at 0.689 V, which are Vlodc plus and
+minus the measured gate amplitude at tt. The same levels are used at every corner. The source, transconductor and
 switch noise reach the output at the RF frequency as the signal does. The loads and the IF buffer
 are not translated by the switching while the signal is scaled by 2/pi, so their share is taken at
 10 MHz and multiplied by (pi/2)^2. The result, printed as nf_dsb_db, is an estimate and is labelled
