@@ -157,17 +157,17 @@ Vlodc replica
 Vlodc is the V1 target plus the switch's Vgs at the crossing's current density. A replica makes it
 without an amplifier:
 
-========== ============================ ===================================================
-Device     Ratio                        Role
-========== ============================ ===================================================
-xmrn       M1 at 1/12 (w = 4 um)        sinks In/12 from node sum, gate on VBN
-xmrp       M3 at 1/12 (w = 5 um)        sources Ip/12 into sum, gate on VBP
-xmcas      three times xmsw (w = 24 um) cascode that holds sum near V1's average
-xmpd, xmpo 1:1                          mirror the difference (In - Ip)/12 into Vlodc
-xrs        1.23 kohm                    lifts the cascode gate about 0.1 V above Vlodc
-xmsw       two switches at 1/12 (w = 8) diode at the crossing's density, (In - Ip)/2 a switch
-xmt        nfet_03v3_nvt, w = 9, l = 0.8 diode whose gate voltage is the V1 target
-========== ============================ ===================================================
+========== ================================ ===================================================
+Device     Ratio or size                    Role
+========== ================================ ===================================================
+xmrn       M1 at 1/12 (w = 4 um)            sinks In/12 from node sum, gate on VBN
+xmrp       M3 at 1/12 (w = 5 um)            sources Ip/12 into sum, gate on VBP
+xmcas      three times xmsw (w = 24 um)     cascode that holds sum near V1's average
+xmpd, xmpo 1:1                              mirror the difference (In - Ip)/12 into Vlodc
+xrs        1.23 kohm                        lifts the cascode gate about 0.1 V above Vlodc
+xmsw       two switches at 1/12 (w = 8 um)  diode at the crossing's density, (In - Ip)/2 a switch
+xmt        nfet_03v3_nvt, 9 by 0.8 um       diode whose gate voltage is the V1 target
+========== ================================ ===================================================
 
 These ratios follow the sizes of M1, M3 and the switches, and must be rescaled with them. The
 copies' drains sit at node sum, 0.399 V at tt against a V1 average of 0.416 V, because a 0.15 um
