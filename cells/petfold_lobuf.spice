@@ -68,10 +68,10 @@ xm3pp b3p b6p VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=5.22 p
 xm3nn b3n b6n VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm3pn b3n b6n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
 
-* gate-line coupling, 77 fF for cc/(cc + cgate) near 0.37 against 0.13 pF of gate and wiring
+* gate-line coupling, 77 fF for about 0.28 v of gate swing each way at 1.5 v
 xccp b3p LOGP sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccn b3n LOGN sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* about 15 kohm, so rb (cc + cgate) is near 3.2 ns
+* about 15 kohm, so rb (cc + cgate) is near 3.3 ns
 xrbp VLODC LOGP VSS sky130_fd_pr__res_high_po w=0.35 l=14.5
 xrbn VLODC LOGN VSS sky130_fd_pr__res_high_po w=0.35 l=14.5
 
@@ -91,7 +91,7 @@ xmpo cas top VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=16 nf=4 ad=2.32 as=3.48
 xrs cas VLODC VSS sky130_fd_pr__res_high_po w=0.69 l=1.5
 * two switches at 1/12, so (In - Ip)/12 gives the crossing's density of (In - Ip)/2 per switch
 xmsw VLODC VLODC target VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* The V1 target is the gate voltage of a native diode, about 0.26 v at 85 ua. It falls as the
+* The V1 target is the gate voltage of a native diode, about 0.27 v at tt. It falls as the
 * thresholds fall and as the temperature rises, which keeps V1 low where In - Ip is high.
 xmt target target VSS VSS sky130_fd_pr__nfet_03v3_nvt l=0.8 w=9 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
 
