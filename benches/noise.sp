@@ -19,6 +19,9 @@ cloadn ifn 0 2p
 vhigh logp 0 {lohigh}
 vlow logn 0 {lolow}
 
+* test current into the quad outputs, for the transfer through the IF filter and buffer
+itest outn outp dc 0 ac 0
+
 .control
 set num_threads=1
 noise v(ifp,ifn) vrfp lin 1 2.51e9 2.51e9 1
@@ -27,5 +30,15 @@ print all > noise_rf.txt
 noise v(ifp,ifn) vrfp lin 1 10e6 10e6 1
 setplot noise2
 print all > noise_if.txt
+
+alter @vrfp[acmag] = 0
+alter @vrfn[acmag] = 0
+alter @itest[acmag] = 1
+ac lin 1 2.51e9 2.51e9
+let hrf = mag(v(ifp) - v(ifn))
+echo "h_rf = $&hrf" > transfer.txt
+ac lin 1 10e6 10e6
+let hif = mag(v(ifp) - v(ifn))
+echo "h_if = $&hif" >> transfer.txt
 .endc
 .end

@@ -10,6 +10,8 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import noisefig  # noqa: E402
 
 SCRIPT = os.path.join(HERE, "..", "benches", "noisefig.py")
+CASES = os.path.join(HERE, "cases")
+PATTERN = r"\.xifbuf\.|^onoise_r\.xcore\.xquad\.xrlp\."
 
 
 def write(path, entries):
@@ -33,9 +35,12 @@ def point(source, gm, load, buffer):
     return entries
 
 
-def run(tmp_path, rf, if_):
+def run(tmp_path, rf, if_, transfer=(1.0, 1.0)):
     write(tmp_path / "noise_rf.txt", rf)
     write(tmp_path / "noise_if.txt", if_)
+    write(tmp_path / "transfer.txt", {"h_rf": transfer[0], "h_if": transfer[1]})
+    with open(os.path.join(CASES, "noise_netlist_schematic.spice")) as handle:
+        (tmp_path / "cells.spice").write_text(handle.read())
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
 
@@ -52,12 +57,59 @@ def test_known_factor(tmp_path):
     assert float(value) == pytest.approx(10 * math.log10(expected), abs=1e-3)
 
 
+def test_filtered_output_stage_is_referred_back(tmp_path):
+    # the output share at the IF is referred back by (h_rf / h_if)**2: a filter that passes a
+    # quarter of the current's transfer at the RF shrinks it 16 times
+    rf = point(source=1e-9, gm=1e-9, load=0.5e-9, buffer=0.5e-9)
+    if_ = point(source=0.1e-9, gm=0.1e-9, load=1e-9, buffer=1e-9)
+    expected = (2 + 1 + (math.pi / 2) ** 2 * 2 / 16) / 2
+    result = run(tmp_path, rf, if_, transfer=(25.0, 100.0))
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("=")[1]) == pytest.approx(10 * math.log10(expected), abs=1e-3)
+
+
+@pytest.mark.parametrize("case, prefix", [
+    ("noise_netlist_schematic.spice", "onoise_r.xcore.xquad.xrlp."),
+    ("noise_netlist_extracted.spice", "onoise_r.xcore.x9.")])
+def test_loads_found_by_their_nodes(case, prefix):
+    pattern = noisefig.load_pattern(os.path.join(CASES, case))
+    assert noisefig.re.search(pattern, prefix + "rbody")
+    # the gate resistors and the ones on the supply alone are not loads
+    for other in ("onoise_r.xcore.xgm.xrgnp.rbody", "onoise_r.xcore.x14.x0.rbody",
+                  "onoise_r.xcore.x16.x0.rbody", "onoise_r.xbiasn.xr.rbody"):
+        assert not noisefig.re.search(pattern, other)
+
+
+def test_netlist_without_loads_fails():
+    with pytest.raises(noisefig.MeasureError):
+        noisefig.load_pattern(os.path.join(CASES, "noise_unparsed.txt"))
+
+
+@pytest.mark.parametrize("text", ["h_rf = 1.0\n", "h_rf = 1.0\nh_if = 0\n", "h_rf = x\nh_if = 1\n"])
+def test_bad_transfer_fails(tmp_path, text):
+    path = tmp_path / "transfer.txt"
+    path.write_text(text)
+    with pytest.raises(noisefig.MeasureError):
+        noisefig.read_transfer(str(path))
+
+
+@pytest.mark.parametrize("missing", ["transfer.txt", "cells.spice"])
+def test_missing_bench_file_fails(tmp_path, missing):
+    good = point(source=1e-9, gm=1e-9, load=1e-9, buffer=1e-9)
+    run(tmp_path, good, good)
+    os.remove(tmp_path / missing)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 def test_output_stage_is_scaled_not_dropped():
     rf = point(source=1e-9, gm=0, load=0, buffer=0)
     quiet = point(source=1e-12, gm=0, load=1e-9, buffer=0)
     loud = point(source=1e-12, gm=0, load=2e-9, buffer=0)
-    small = noisefig.noise_factor(rf, quiet)
-    large = noisefig.noise_factor(rf, loud)
+    small = noisefig.noise_factor(rf, quiet, PATTERN)
+    large = noisefig.noise_factor(rf, loud, PATTERN)
     assert small == pytest.approx(1 + (math.pi / 2) ** 2 / 2)
     assert large == pytest.approx(1 + 4 * (math.pi / 2) ** 2 / 2)
 
@@ -81,7 +133,7 @@ def test_missing_device_is_caught():
 @pytest.mark.parametrize("case", ["noise_garbled.txt", "noise_unparsed.txt"])
 def test_garbled_input_fails(tmp_path, case):
     good = point(source=1e-9, gm=1e-9, load=1e-9, buffer=1e-9)
-    write(tmp_path / "noise_if.txt", good)
+    run(tmp_path, good, good)
     with open(os.path.join(HERE, "cases", case)) as handle:
         (tmp_path / "noise_rf.txt").write_text(handle.read())
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
@@ -101,7 +153,7 @@ def test_missing_source_fails():
     rf = point(source=1e-9, gm=1e-9, load=1e-9, buffer=1e-9)
     del rf["onoise_rsn"]
     with pytest.raises(noisefig.MeasureError):
-        noisefig.noise_factor(rf, rf)
+        noisefig.noise_factor(rf, rf, PATTERN)
 
 
 def test_no_output_stage_fails():
