@@ -20,7 +20,7 @@ vpd pdvolt 0 pwl(0 0 16u 0 16.01u {vdd} 20u {vdd} 20.01u 0)
 
 .control
 set num_threads=1
-save v(vdd) i(vdd) v(xdut.vbn) v(xdut.vbp) v(xdut.xbiasn.sense) v(xdut.xbiasp.sense)
+save v(vdd) i(vdd) v(xdut.vbn) v(xdut.vbp) v(xdut.xbiasn.sense) v(xdut.xbiasp.sense) v(xdut.xlobuf.vlodc)
 tran 5n 30u 0 5n
 
 let vn = v(xdut.vbn)
@@ -81,10 +81,38 @@ if sp_off > 0.01*ptyp or sp_end < 0.5*ptyp
   let pp = 20
 end
 
+* vlodc replica, which has a state without current of its own. a time counts only if vlodc runs
+* above the replica detector's highest trip point (0.75 v) before PD rises and at the end, and has
+* fallen below its lowest (0.5 v) just before PD falls, where only the detector can restart it.
+let vl = v(xdut.xlobuf.vlodc)
+meas tran vl_ramp find vl at=15.9u
+meas tran vl_off find vl at=19.9u
+meas tran vl_end find vl at=30u
+let tl_ramp = time*(abs(vl - vl_ramp) gt 0.02*abs(vl_ramp))
+let tl_pd = time*(abs(vl - vl_end) gt 0.02*abs(vl_end))
+meas tran ll_ramp max tl_ramp from=10u to=15.9u
+meas tran ll_pd max tl_pd from=20u to=30u
+let lr = (ll_ramp - 10u)*1e6
+let lp = (ll_pd - 20u)*1e6
+if lr < 0
+  let lr = 0
+end
+if lp < 0
+  let lp = 0
+end
+if vl_ramp < 0.75 or vl_end < 0.75
+  let lr = 20
+end
+if vl_off > 0.5 or vl_end < 0.75
+  let lp = 20
+end
+
 echo "startup_n_us = $&nr"
 echo "startup_n_us = $&np"
 echo "startup_p_us = $&pr"
 echo "startup_p_us = $&pp"
+echo "startup_vlodc_us = $&lr"
+echo "startup_vlodc_us = $&lp"
 echo "vbn_v = $&vbn_v"
 echo "vbp_v = $&vbp_v"
 
