@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The plan was reviewed before design work, and a second reading of the plan and the specification
-added the cases S1 and S2. Each finding is listed with the fix taken, the test or run that covers it
+added the cases S1 and S2. The first cut was then reviewed with runs of its own testbenches and a
+few more conditions (F1 to F5), and the reworked LO path of the plan by hand (C1 to C6). Each finding is listed with the fix taken, the test or run that covers it
 and its state in this release. Rows named in the last column are in ``signoff/petfold.toml`` or its
 locked limits.
 
@@ -20,17 +21,16 @@ locked limits.
      - A CMOS LO buffer drives the quad gates to VDD, so V1 = VDD - Vgs,sw reaches about 0.9 V at
        ff_hot and moves with the supply.
      - serious
-     - The last LO stage runs from VLOH, regulated to a switch replica's gate voltage, so the LO
-       high level follows the V1 target and not VDD.
-     - row v1 over the box at every process corner; op prints vloh_v; row vloh_stability
-     - open at 1.35 V (pending)
+     - First fixed with a regulated rail VLOH for the last stage, which F1 showed to be the wrong
+       quantity. Replaced by AC-coupled gate lines biased at Vlodc from a switch replica.
+     - row v1 over the box at every process corner; op prints vlodc_v
+     - met on the extracted core
    * - R2
      - With In - Ip of 0.3 mA the IF clips near -28 dBm and IIP3 lands near -20 dBm.
      - serious
      - In - Ip near 1.0 mA and a load drop near 0.45 V, with the gain held near 11 dB.
-     - row iip3 (model, not built); ``make compression`` on transistors puts the input 1 dB point
-       at -14.0 dBm (tt) and -14.7 dBm (ss_cold, fs_cold)
-     - partly built
+     - row iip3 (model, not built); project row iip3_transistor on the ``twotone`` bench
+     - transistor row met, model row pending
    * - R3
      - Small generator devices give a current sigma of 11 to 19%, and the lever In/(In - Ip) starves
        some quads.
@@ -50,15 +50,16 @@ locked limits.
      - serious
      - Switches at 21 uA/um give, by hand, gms near 15 mS against C(V1) near 0.2 pF, and the match gain comes
        from an on-chip shunt MIM.
-     - rows gain_typ and gain (extracted core not built)
-     - met on the schematic at tt
+     - rows gain_typ and gain on the extracted core; row cv1 of ``signoff/core.toml`` holds C(V1)
+       under 0.3 pF
+     - met on the extracted core
    * - R6
      - A self-extinguishing start-up device has too small a window over the corners.
      - serious
      - A sensing start-up per generator: a detector on the loop's gate node against a starved
        pull-up drives an injector until the loop runs, then leaks only through the long pull-up.
-     - rows startup_n and startup_p over the box; planted start-up fault (not built)
-     - met on the schematic
+     - rows startup_n and startup_p over the box; planted fault startup_injector
+     - met
    * - R7
      - Release from power-down was not judged.
      - serious
@@ -102,6 +103,79 @@ locked limits.
        sample alike, so the sigma row cannot see it.
      - serious
      - Row offset_nominal holds the mismatch-free offset within 5 mV of both signs at every corner.
-       It runs on the schematic now and on the extracted core once that is drawn.
-     - row offset_nominal
-     - schematic met, layout not built
+     - row offset_nominal, on the extracted core
+     - met on the extracted core
+   * - F1
+     - The LO lines crossed low, so V1 fell to 0.09 V at every edge at tt, -25 C and averaged
+       0.048 V at sf_hot, -25 C, 1.35 V. With the LO at DC both lines sat at VSS.
+     - serious
+     - The last stage runs from VDD and drives each gate line through a MIM Cc. The lines are biased
+       through res_high_po from Vlodc, made by a switch replica at the crossing's density, so they
+       cross near Vlodc and rest there with the LO at DC. VLOH and its regulator are gone.
+     - rows v1 over the box, v1_min at every corner, startup_vlodc over the box
+     - met on the extracted core
+   * - F2
+     - The gain hung on the LO level (2.3 dB at ss_cold with the LO 3 dB weaker).
+     - serious
+     - AC-coupled lines switch the quad fully once the last stage toggles, whatever the LO level.
+     - row gain_weak_lo (loamp 0.708) at every corner
+     - met on the extracted core
+   * - F3
+     - The transistor IIP3 missed -8 dBm, and the one-tone 1 dB point did not predict it.
+     - serious
+     - The IM3 was made in the IF followers, which detected the envelope of the quad's LO-frequency
+       ripple and nearly cut off at ss_cold. A 1 pF filter at each quad output, followers at
+       0.6 mA and loads of 299 ohm fixed it (``doc/failures/im3-follower-envelope.rst``).
+     - project row iip3_transistor on the ``twotone`` bench at every corner
+     - met on the extracted core
+   * - F4
+     - The gain margin at ss_cold was 1.7 dB on the schematic, before extraction.
+     - serious
+     - The LO rework restored the gain at the slow corners. The rows run on the extracted core.
+     - rows gain_typ and gain on the extracted core
+     - met on the extracted core
+   * - F5
+     - The supply current was split wrongly between the LO path and the quad.
+     - minor
+     - The ``lobuf`` bench gives each block its own supply source with the core as the LO buffer's
+       load. The design notes give the current by block.
+     - bench ``lobuf``; row idd
+     - met
+   * - C1
+     - V1's average is its plateau, V1,cross + A - dVgs, which exceeds 0.6 V at 1.65 V with
+       A = 0.4 V.
+     - serious
+     - Cc sized for A near 0.28 V at 1.5 V. The ``op`` bench prints V1's minimum beside its average.
+     - rows v1 and v1_min
+     - met on the extracted core
+   * - C2
+     - With the gates above the rail the on switch's drain is the tight stack at sf_hot and 1.35 V.
+     - serious
+     - Loads of 299 ohm keep the load drop near 0.44 V at sf_hot. The replica copies of M1 and M3
+       sit at V1's average. ``op`` prints the drain headroom.
+     - project row headroom at ss_cold and sf_hot; rows gain and iip3_transistor at sf_hot
+     - met on the extracted core
+   * - C3
+     - The gate amplitude formula was off by a factor of 2.
+     - minor
+     - A = VDD Cc / (2 (Cc + Cgate)) is used, and A is measured on the ``op`` waveform.
+     - design notes, ``op`` waveform at tt, fs_cold and sf_hot
+     - checked on the schematic
+   * - C4
+     - An 11 ns gate-line bias time constant would bias the 20 to 30 ns averages.
+     - minor
+     - Rb (Cc + Cgate) is 3.3 ns, and Vlodc's own decoupling is kept small.
+     - ``op`` and ``offset`` windows; a run with the record from 0 ns at ss_cold
+     - checked on the schematic
+   * - C5
+     - The supply budget rested on F5's misreading.
+     - minor
+     - Budget restated by block from the ``lobuf`` bench.
+     - row idd
+     - met
+   * - C6
+     - The two-tone run budget was half of what the transient costs.
+     - minor
+     - Tones at 2.51 and 2.515 GHz in a 200 ns window after 100 ns of lead-in.
+     - CI time of each run
+     - about 2 minutes a corner on the extracted core
