@@ -40,11 +40,11 @@ picture: layout
 comma := ,
 RUNS := build/signoff/petfold.sim.gain/spec/gain
 
-# the gain bench at each rf level on transistors, then the input 1 dB point of each corner. a sim
+# the gain bench at each rf level, then the input 1 dB point of each corner. a sim
 # that misses a row still leaves its figure; a missing figure makes the table garbled and fails here.
 compression:
 	@mkdir -p build/compression
-	@echo "# written by make compression: gain bench on transistors (schematic), $(LEVELS) dBm" > results/compression.txt
+	@echo "# written by make compression: gain bench on transistors (extracted core, other blocks schematic), $(LEVELS) dBm" > results/compression.txt
 	@for corner in $(COMPRESSION_CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) gain --corner $$corner --at prf_dbm=$(LEVELS) > /dev/null; \
 	  table=build/compression/$$corner.txt; \

@@ -12,11 +12,11 @@ rbn vbnsource vbn 1k
 vbp vbpsource 0 {vdd-0.841}
 rbp vbpsource vbp 1k
 
-* gate lines held at the reworked lo buffer's planned static levels: vlodc near 1.0 v plus and
-* minus an lo amplitude of 0.28 v, so that M5 and M8 are on and M6 and M7 are off
-vlogp logpsource 0 1.28
+* gate lines held at the two levels of the running lo at tt, vlodc (0.971 v) plus and minus the
+* gate amplitude (0.282 v) from the op bench, so that M5 and M8 are on and M6 and M7 are off
+vlogp logpsource 0 1.253
 rlogp logpsource logp 1k
-vlogn lognsource 0 0.72
+vlogn lognsource 0 0.689
 rlogn lognsource logn 1k
 
 * current probes for the driving-point capacitance of each switch-source node at the lo frequency

@@ -8,8 +8,9 @@ coupling capacitors. The difference In - Ip flows through the folded NMOS quad a
 loads, so the loads drop little DC while the signal current is the sum (gmn + gmp) v_rf. The
 technique and its equations are from "Low-voltage folded-switching mixer with current-reuse in
 0.18 um CMOS" (sections 2, 3, 5 and 6). Every figure below names the bench and corner that made it.
-All of them are from the schematic with estimated wire loads, except those of the section on the
-core layout, which are from its extracted netlist.
+Unless a table says otherwise, the figures are from ``signoff/petfold.toml``, in which the core is
+simulated from its extracted layout (capacitance only) and the other blocks from their schematics
+with estimated wire loads between the blocks.
 
 Blocks and ports
 ----------------
@@ -26,7 +27,8 @@ petfold_lobuf   VDD VSS LOP LON LOGP LOGN VBN VBP EN PD        LO buffer on VDD,
                                                                Vlodc replica
 petfold_biasn   VDD VSS EN PD VBN                              constant-gm generator for Vrfdcn
 petfold_biasp   VDD VSS EN PD VBP                              constant-gm generator for Vrfdcp
-petfold_ifbuf   VDD VSS OUTP OUTN IFP IFN VBN EN PD            nfet_01v8_lvt followers and sinks
+petfold_ifbuf   VDD VSS OUTP OUTN IFP IFN VBN EN PD            input filter MIM, nfet_01v8_lvt followers and
+                                                               sinks
 =============== ============================================== ==============================================
 
 The ports are those of the plan.
@@ -55,10 +57,11 @@ limited by a rail, and the quad's limit is the drain of the switch that is on. V
 RL (In - Ip) + Vdsat of the switch + V1 + the IF peak. The output needs RL (In - Ip) + Vgs of the
 follower + Vdsat of its sink, with room for the IF swing. SKY130's thresholds are high (an
 nfet_01v8_lvt at 0.15 um needs 0.68 V for 10 uA/um at tt, ``devices`` bench), so at 1 V neither
-stack fits. At 1.35 V the ``op`` bench gives a switch drain headroom of 0.320 V at ss_cold and
-0.382 V at sf_hot, where the switch that is on has a vdsat of 0.124 V and 0.171 V. The output stack
-needs about 0.6 V of load drop and, by hand, 0.6 to 0.7 V for the follower and 0.15 V for the
-sink, which fits at 1.35 V with little to spare. The M1 and M3 stack itself does not limit the
+stack fits. At 1.35 V the ``op`` bench gives a switch drain headroom of 0.573 V at ss_cold and
+0.593 V at sf_hot, where the switch that is on has a vdsat of 0.124 V and 0.171 V (schematic).
+The output stack needs the load drop of 0.31 to 0.39 V, 0.56 to 0.70 V for the follower and about
+0.15 V for the sink, with the IF peak on top. It fits at 1.35 V, and the sink's drain margin there
+is what limits the IF swing. The M1 and M3 stack itself does not limit the
 supply, because the two devices are biased separately through their own coupling capacitors.
 
 Why nfet_01v8_lvt in the transconductor
@@ -193,69 +196,74 @@ over 28 to 30 ns. The replica has no amplifier loop, so there is no stability te
 Operating point
 ~~~~~~~~~~~~~~~
 
-``signoff sim signoff/petfold.toml op --corner tt,ss_cold,ff_hot,fs_cold,sf_hot`` on the
-schematic, averages and extremes over 20 to 30 ns with the LO running:
+``signoff sim signoff/petfold.toml op --corner tt,ss_cold,ff_hot,fs_cold,sf_hot``, averages and
+extremes over 20 to 30 ns with the LO running:
 
 =========== ========== ========== ========== ========== ========== ==========
 Corner      V1 avg     V1 min     Vlodc      Headroom   In - Ip    Supply
 =========== ========== ========== ========== ========== ========== ==========
-tt          0.416 V    0.339 V    0.971 V    0.432 V    1.24 mA    6.01 mA
-ss_cold     0.388 V    0.255 V    1.010 V    0.320 V    1.11 mA    4.33 mA
-ff_hot      0.442 V    0.398 V    0.923 V    0.605 V    1.18 mA    7.93 mA
-fs_cold     0.512 V    0.425 V    1.101 V    0.507 V    1.20 mA    5.88 mA
-sf_hot      0.327 V    0.258 V    0.845 V    0.382 V    1.22 mA    5.84 mA
+tt          0.415 V    0.337 V    0.971 V    0.670 V    1.24 mA    6.61 mA
+ss_cold     0.386 V    0.257 V    1.010 V    0.573 V    1.04 mA    4.72 mA
+ff_hot      0.442 V    0.394 V    0.923 V    0.810 V    1.24 mA    8.68 mA
+fs_cold     0.510 V    0.431 V    1.101 V    0.767 V    1.11 mA    6.35 mA
+sf_hot      0.325 V    0.253 V    0.845 V    0.593 V    1.30 mA    6.56 mA
 =========== ========== ========== ========== ========== ========== ==========
 
 Both sides read the same without mismatch. Headroom is the lowest of min(OUTP, OUTN) -
 max(V1P, V1N), which never reads above the drain-source voltage of the switch that is on. In - Ip is
-the ``quad`` measurement of the loads, read at the end of each clean LO phase. Over the 20 points of
-the temperature and supply box, the V1 average stays between 0.327 V (sf_hot) and 0.512 V (fs_cold,
--25 C, 1.65 V), the V1 minimum is lowest at 0.206 V (sf, -25 C, 1.35 V) and the headroom at
-0.283 V (ss, 70 C, 1.35 V). The switch vdsat comes from a run of the ``op`` deck on the schematic
-with ``@m.xdut.xcore.xquad.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]`` saved, the largest value over
-20 to 30 ns.
+the ``quad`` measurement of the loads (299 ohm a side), read at the end of each clean LO phase.
+Over the 20 points of the temperature and supply box, the V1 average stays between 0.323 V and
+0.510 V (fs_cold, -25 C, 1.65 V). The switch vdsat comes from a run of the ``op`` deck on the
+schematic with ``@m.xdut.xcore.xquad.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]`` saved, the largest
+value over 20 to 30 ns. The ``make crossings`` runs (``results/crossings.txt``) put the lowest V1
+minimum at 0.249 V (ss, typical passives, -25 C, 1.35 V).
 
 Supply current by block
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``lobuf`` bench gives each block its own supply source, with the LO running, the RF silent and
-the core as the LO buffer's load (``signoff sim signoff/petfold.toml lobuf --corner tt``,
-schematic):
+the core as the LO buffer's load (``signoff sim signoff/petfold.toml lobuf --corner tt``):
 
 ================ ========= =========
 Block            Current   Budget
 ================ ========= =========
 core             3.23 mA   3.3 mA
-LO buffer        1.48 mA   1.4 mA
-IF buffer        0.81 mA   1.0 mA
+LO buffer        1.50 mA   1.4 mA
+IF buffer        1.41 mA   1.0 mA
 generators       0.49 mA   0.6 mA
-total            6.01 mA   6.3 mA
+total            6.61 mA   6.3 mA
 ================ ========= =========
 
-The total equals the ``op`` bench's idd_ma at tt. With the LO held at DC the chip draws 4.69 mA at
+The total equals the ``op`` bench's idd_ma at tt, within the 7 mA of the specification. The IF
+buffer is over its budget because its followers carry 0.6 mA each for linearity (see the section
+on intermodulation), and the LO buffer by 0.1 mA. With the LO held at DC the chip draws 4.69 mA at
 tt (``modes`` bench, active_ma), because the lines then rest at Vlodc and the quad still runs.
 
 Output stack
 ------------
 
-The loads are res_high_po of 473 ohm (w = 2.85 um, l = 2.9 um), so In - Ip of 1.24 mA at tt drops
-about 0.59 V. The followers are nfet_01v8_lvt of w = 60 um at about 0.42 mA each, with sinks that copy
-M1 from VBN. The IF output therefore sits near VDD - 0.6 V - Vgs of the follower, and at 1.35 V
-the output stack is at its limit.
+Each load is four res_high_po units of 1.2 kohm in parallel (w = 2.85 um, l = 9.25 um), 299 ohm
+a side, so In - Ip of 1.24 mA at tt drops 0.37 V and 1.30 mA at sf_hot drops 0.39 V. A 1 pF MIM
+from each of OUTP and OUTN to VSS, at the IF buffer's inputs, makes a pole near 0.5 GHz with the
+loads, so the followers see the IF but little of the LO-frequency ripple. The followers are
+nfet_01v8_lvt of w = 120 um at about 0.6 mA each, with sinks that copy M1 from VBN.
 
 =========== ============ ============== ==========
 Corner      Gain         Gain, LO -3 dB NF (est.)
 =========== ============ ============== ==========
-tt          15.17 dB     15.28 dB       11.1 dB
-ss_cold     12.96 dB     13.31 dB       14.0 dB
-ff_hot      15.95 dB     15.98 dB        8.7 dB
-fs_cold     16.07 dB     16.20 dB       10.0 dB
-sf_hot      13.57 dB     13.66 dB       13.8 dB
+tt          12.32 dB     12.29 dB       6.4 dB
+ss_cold     11.31 dB     11.31 dB       7.7 dB
+ff_hot      12.48 dB     12.44 dB       5.5 dB
+fs_cold     13.04 dB     13.03 dB       6.0 dB
+sf_hot      11.12 dB     11.06 dB       6.9 dB
 =========== ============ ============== ==========
 
-The gain is from the ``gain`` bench at -40 dBm available, with the LO at its nominal level and with
-``--at loamp=0.708``, and the noise figure from the ``noise`` bench, all on the schematic. With the
-LO 3 dB weaker the gain is at least as high as at the nominal level at every corner. The input
+The figures are from ``signoff run signoff/petfold.toml`` (rows gain, gain_weak_lo and nf_dsb): the
+gain bench at -40 dBm available with the LO at its nominal level and with ``loamp`` at 0.708, and
+the noise estimate of the ``noise`` bench. With the LO 3 dB weaker the gain moves by less than
+0.1 dB at every corner. The lowest gain, 11.12 dB at sf_hot, leaves 6.1 dB above the 5 dB row on
+the extracted core. The load drop at ss_cold (0.31 V) is under the plan's 0.4 V, a budget that was
+set for IIP3, which the two-tone runs below meet there. The input
 match uses a 3.6 nH coil (Q of 8) against 0.8 pF of on-chip shunt MIM on each pin. Its loaded
 Q is close to one, so by hand (2 wL over 50 ohm + wL/8) the match gives about 6 dB of voltage gain
 without being sensitive to the capacitor corners.
@@ -284,51 +292,63 @@ small against the product, so a more linear circuit needs a higher tone level in
 
 Note that second-order products fall on the same IF lines (f2 - f1 at 5 MHz and twice the 10 MHz
 IF at 20 MHz). They cancel in the differential output only as far as the circuit is balanced, so
-unequal low and high products point to such leakage. Both agree within 0.3 dB in every run below.
+unequal low and high products point to such leakage. Both agree within 0.6 dB in every run below.
 
-=========== =========== ================= ========= ========
-Corner      IIP3        IM3 low, high     IF tone   Run time
-=========== =========== ================= ========= ========
-tt          -8.92 dBm   -32.2, -32.2 dBc  98.9 mV   61 s
-ss_cold     -9.84 dBm   -30.3, -30.6 dBc  52.9 mV   56 s
-sf_hot      -7.77 dBm   -34.5, -34.6 dBc  63.3 mV   57 s
-=========== =========== ================= ========= ========
+=========== =========== ================= =========
+Corner      IIP3        IM3 low, high     IF tone
+=========== =========== ================= =========
+tt          -2.66 dBm   -45.0, -44.7 dBc  102.2 mV
+ss_cold     -3.97 dBm   -42.6, -42.1 dBc  90.3 mV
+ff_hot      -2.16 dBm   -45.7, -45.7 dBc  104.3 mV
+fs_cold     -2.74 dBm   -44.6, -44.5 dBc  110.9 mV
+sf_hot      -3.40 dBm   -43.6, -43.2 dBc  88.8 mV
+=========== =========== ================= =========
 
-The figures are from the schematic with the LO buffer on VLOH, each from
-``signoff sim signoff/petfold.toml twotone --corner CORNER`` at -25 dBm a tone. The ff_hot and
-fs_cold corners have not been run. The row ``iip3_transistor`` (at least -8 dBm at every corner)
-is missed at tt and ss_cold.
+The figures are from ``signoff sim signoff/petfold.toml twotone --corner
+tt,ss_cold,ff_hot,fs_cold,sf_hot`` at -25 dBm a tone, and ``signoff run`` gives the same in row
+iip3_transistor. Each corner takes about 110 s on one thread with the extracted core. The worst,
+-3.97 dBm at ss_cold, is 4 dB above the -8 dBm row and 2 dB above the plan's -6 dBm budget.
 
-The products do not grow 3:1 with the tone level. From
-``signoff sim signoff/petfold.toml twotone --corner tt --at prf_dbm=-45,-40,-35,-30,-25`` (run as
-two sweeps):
+What set the IM3
+~~~~~~~~~~~~~~~~
 
-========== ========== ==========
-Level      IM3 low    IIP3
-========== ========== ==========
--45 dBm    -66.2 dBc  -11.89 dBm
--40 dBm    -57.2 dBc  -11.41 dBm
--35 dBm    -47.8 dBc  -11.10 dBm
--30 dBm    -39.0 dBc  -10.49 dBm
--25 dBm    -32.2 dBc  -8.92 dBm
-========== ========== ==========
+The first cut gave -8.92 dBm at tt and -9.84 dBm at ss_cold in this bench, on the schematic with the
+LO buffer on VLOH, and the products did not grow 3:1 with the tone level (a slope of 2.3 near
+-25 dBm a tone). Probing the same runs along the chain showed the IM3 at the quad outputs 8 to
+10 dB below that at the IF output at tt, so the IF followers made most of it. Study runs of the core
+and IF buffer alone, with the gate lines driven from ideal sources at 1.0 V plus and minus 0.28 V
+(decks not kept), then separated two mechanisms:
 
-A cubic would move the products by 10 dB relative to the fundamental for each 5 dB step. They
-move by 9.1, 9.4, 8.8 and 6.9 dB, so the intercept printed at -25 dBm is about 3 dB better than the
-one seen at small signal. A memoryless cubic with the one-tone 1 dB point of -14.0 dBm at tt
-(``make compression``) would put the intercept near -4.4 dBm.
+- The followers detected the envelope of the LO-frequency ripple at the quad outputs. Driven at
+  their inputs by the two IF tones alone they gave -65 dBc, against -31 dBc in the mixer. A 1 pF
+  capacitor from each quad output to VSS raised the IIP3 at tt from -7.1 to -4.4 dBm, and 2 or
+  4 pF added only 0.2 dB more.
+- At ss_cold the follower bias of 0.42 mA (tt) fell to about 0.27 mA, while the two tones drove up
+  to 0.22 mA into the 500 ohm half-load, so the followers nearly cut off at the peaks.
+
+The fix is the input filter of ``petfold_ifbuf``, followers at 0.6 mA, and loads of 299 ohm, which
+lower the IF swing and give the switches and sinks more drain voltage. The one-tone 1 dB point is
+set by the clipping of a side once its RF current exceeds In - Ip, which starts abruptly and makes
+little IM3 below it, so it could not predict the IM3 of the followers. The failure note
+``doc/failures/im3-follower-envelope.rst`` gives the study figures.
 
 Noise estimate
 --------------
 
-ngspice has no periodic noise analysis, so the ``noise`` bench holds the switches and runs .noise
-at 2.51 GHz and at 10 MHz. LOGP is held at 1.253 V and LOGN at 0.689 V, which are Vlodc plus and
-minus the measured gate amplitude at tt. The same levels are used at every corner. The source, transconductor and
-switch noise reach the output at the RF frequency as the signal does. The loads and the IF buffer
-are not translated by the switching while the signal is scaled by 2/pi, so their share is taken at
-10 MHz and multiplied by (pi/2)^2. The result, printed as nf_dsb_db, is an estimate and is labelled
-as one. The poly resistors do make noise in this analysis (the gate resistors and loads appear in
-the contributions).
+ngspice has no periodic noise analysis, so the ``noise`` bench holds the switches (LOGP and LOGN at
+the two levels of the running LO at tt) and runs .noise at 2.51 GHz and at 10 MHz. The source,
+transconductor and switch noise reach the output at the RF frequency as the signal does. The loads
+and the IF buffer are not translated by the switching while the signal is scaled by 2/pi, so their
+share is taken at 10 MHz and multiplied by (pi/2)^2. The input filter and the 2 pF IF load make the
+transfer from the quad outputs to the IF output far smaller at 2.51 GHz than at 10 MHz, while the
+mixer converts its signal to 10 MHz before either acts. The bench therefore measures both transfers
+with a test current into OUTP and OUTN (``transfer.txt``), and ``benches/noisefig.py`` refers the
+output share back by their ratio squared. The loads are found in the run's netlist as the
+resistors on OUTP and OUTN, on the schematic and the extracted core alike. The result, printed as
+nf_dsb_db, is an estimate and is labelled as one. It omits the noise that the switching folds down
+from the LO harmonics and the switch noise during the crossings, so it reads low. The first cut's
+estimate of 11.1 dB at tt used no transfer ratio, and that ratio was not measured on the first cut,
+so the two estimates are not compared here.
 
 Core layout
 -----------
@@ -359,12 +379,12 @@ M5 to M8         one row of 48 fingers, drain strips alternating OUTP and OUTN, 
                  V1P sources for the outer six strips at each end and V1N for     shorted to OUTP
                  the twelve between, so that all four switches have their
                  centroid at the row centre and share V1P and V1N symmetrically
-RLP, RLN         one row of eight units in the order A B B A by series pairs      one unit at each end on VDD
+RLP, RLN         one row of eight units in the order ABBA ABBA, four in parallel  one unit at each end on VDD
+                 a side
 ================ ================================================================ ==============================
 
-Each load is drawn as two series pairs of equal units in parallel, which keeps the value of one
-unit at every temperature, and ``cells/petfold_quad.spice`` lists the four units of each load so
-that LVS compares them one for one. Each row carries its nets on metal 2 rails across the fingers.
+Each load is drawn as four equal units in parallel, and ``cells/petfold_quad.spice`` lists the four
+units of each load so that LVS compares them one for one. Each row carries its nets on metal 2 rails across the fingers.
 V1P runs on a metal 3 strap left of the rows and V1N on a mirrored strap on the right, each joining
 its rails in all three rows, and OUTP and OUTN run on straps just outside them up to the load
 rails. The gates of each pair meet in contacted poly bars above and below the row. The nmos gates
@@ -387,25 +407,24 @@ V1P, V1N  metal 3 straps beside the rows
 ========= ======= ====================================
 
 ``signoff run signoff/core.toml`` finds no DRC error in the kit's KLayout deck or in Magic's full
-rules, matches 26 devices and 12 ports in LVS, and catches the planted open V1 strap in LVS. The
-``core`` bench holds LOGP and LOGN at the planned static levels of the LO lines (1.28 V and 0.72 V,
-so that M5 and M8 conduct) and prints V1 and the driving-point capacitance of each V1 node at
-2.5 GHz. The figures below are from that run, on the extracted layout, capacitance only:
+rules, matches the devices and the 12 ports in LVS, and catches the planted open V1 strap in LVS.
+The ``core`` bench holds LOGP and LOGN at the two levels of the running LO at tt (1.253 V and
+0.689 V, so that M5 and M8 conduct) and prints V1 and the driving-point capacitance of each V1 node
+at 2.5 GHz. The figures below are from that run, on the extracted layout, capacitance only:
 
 ============ ========== =========== ===========
 Corner       V1         C(V1P)      C(V1N)
 ============ ========== =========== ===========
-tt           0.469 V    123.9 fF    97.4 fF
-ss_cold      0.449 V    116.9 fF    95.1 fF
-ff_hot       0.531 V    114.0 fF    90.1 fF
+tt           0.462 V    67.8 fF     49.1 fF
+ss_cold      0.433 V    79.2 fF     63.5 fF
+ff_hot       0.528 V    60.5 fF     44.5 fF
 ============ ========== =========== ===========
 
-Every value is within the 300 fF that the V1 pole allows. The schematic gives 28.8 fF at tt
-(``signoff sim signoff/core.toml core --schematic``), so the layout adds 70 to 95 fF. The
-extracted wiring capacitance in the same run's netlist is 58.1 fF on V1P, 58.5 fF on V1N,
-38.1 fF on OUTP and 36.1 fF on OUTN.
+Every value is within the 300 fF that the V1 pole allows. The extracted wiring capacitance of the
+whole core is 555 fF (``petfold_core.wiring_fF``), and the core measures 93.7 um by 77.8 um.
 
 V1P reads more than V1N because M5 is on and OUTP carries the two quad dummies and one more end
 strip than OUTN. A run of the same deck with the two LO levels swapped, which is not part of the
-testbench, gave 100.5 fF on V1P and 126.1 fF on V1N at tt, so the difference alternates with the
-LO and averages out over a period.
+testbench, reversed the difference (before the loads were redrawn), so it alternates with the LO
+and averages out over a period. The mismatch-free offset on the extracted core stays within
+0.17 mV at every corner (row offset_nominal).

@@ -13,61 +13,81 @@ through nfet_01v8_lvt source followers.
  VBN, VBP --> petfold_gm      M1, M2 nfet_01v8_lvt, M3, M4 pfet_01v8, MIM coupling and shunt,
               |V1P |V1N       20 kohm res_high_po gate bias; no common-mode feedback
  LOP, LON --> petfold_lobuf --> LOGP, LOGN --> petfold_quad   M5..M8 nfet_01v8_lvt, RL res_high_po
-              (last stage on VLOH, regulated to a switch replica)  |OUTP |OUTN
- petfold_biasn --> VBN         constant-gm, sensing start-up      petfold_ifbuf --> IFP, IFN
+              (CMOS on VDD, AC-coupled into gate lines      |OUTP |OUTN
+               biased at Vlodc from a switch replica)      petfold_ifbuf --> IFP, IFN
+ petfold_biasn --> VBN         constant-gm, sensing start-up   (1 pF input filter, followers)
  petfold_biasp --> VBP         constant-gm, sensing start-up
  EN, PD (static) --> every block
 
- petfold_core = petfold_gm + petfold_quad, the block to be drawn
+ petfold_core = petfold_gm + petfold_quad, the drawn block
 ```
+
+![petfold_core layout](doc/core_layout.png)
 
 ## Results
 
-Figures from `signoff run signoff/petfold.toml` on the schematic with estimated wire loads (the
-core is not drawn yet, so nothing here is from an extracted layout, and the model is not built).
-The typical corner is tt, 1.5 V, 27 C. The worst case is over the five corners, and for v1 over
-every process corner at -25/70 C and 1.35/1.65 V.
+The figures come from two runs. "petfold run" is `signoff run signoff/petfold.toml`, in which the
+core is simulated from its extracted layout (capacitance only) and the other blocks from their
+schematics with estimated wire loads between the blocks; its table calls that state "met on the
+schematic" because not every block is drawn. "core run" is `signoff run signoff/core.toml`, the
+drawn core alone. The typical corner is tt, 1.5 V, 27 C. The worst case is over the five corners,
+and for v1 and the start-up rows over every process corner at -25/70 C and 1.35/1.65 V. No figure
+comes from the model, which is not built yet.
 
-| figure | limit | tt | worst | bench | state |
-|---|---|---|---|---|---|
-| conversion gain | 9 dB at tt, 5 dB at every corner | 12.11 dB | 6.66 dB (ss_cold) | gain | met on the schematic |
-| IF offset sigma, 30 seeds | at most 15 mV | 4.27 mV | | offset | met on the schematic |
-| V1 | 0.2 to 0.6 V | 0.290 V | 0.048 V (sf_hot, -25 C, 1.35 V) | op | missed at 1.35 V, pending |
-| supply current | at most 7 mA at tt | 6.40 mA | | op | met |
-| start-up, N generator | at most 5 us | | 0.42 us (ss_cold, -25 C, 1.35 V) | startup | met |
-| start-up, P generator | at most 5 us | | 0.20 us (ss_cold, 70 C, 1.65 V) | startup | met |
-| IIP3 | at least -8 dBm, on the model | | | model | not built, pending |
-| model against transistor gain | within 1 dB | | | model | not built, pending |
-| DSB noise figure (stretch, an estimate from .noise) | 14 dB | 11.05 dB | 13.95 dB (ss_cold) | noise | met |
-| LO leakage, 30 seeds (stretch) | -45 dBm | | -60.2 dBm | offset | met |
-| In - Ip per side, 30 seeds | at least 0.5 mA | | 0.94 mA | offset | met |
-| V1 over 30 seeds | 0.2 to 0.6 V | | 0.227 V | offset | met |
-| mismatch-free IF offset | within 5 mV at every corner | 0.00 mV | 0.00 mV | offset | met on the schematic |
-| standby current (EN low) | at most 0.6 mA at tt | 0.486 mA | | modes | met |
-| power-down current (PD high) | 2 uA at tt, 10 uA at every corner | 0.053 uA | 3.64 uA (ff_hot) | modes | met |
-| VLOH loop phase margin | at least 45 degrees | 59.7 deg | 56.3 deg (fs_cold) | lostab | met |
+| figure | limit | tt | worst | run and bench | source | state |
+|---|---|---|---|---|---|---|
+| conversion gain | 9 dB at tt, 5 dB at every corner | 12.32 dB | 11.12 dB (sf_hot) | petfold run, gain | extracted core | met |
+| gain with the LO 3 dB weaker | 5 dB at every corner | 12.29 dB | 11.06 dB (sf_hot) | petfold run, gain | extracted core | met |
+| IF offset sigma, 30 seeds | at most 15 mV | 2.61 mV | | petfold run, offset | extracted core | met |
+| mismatch-free IF offset | within 5 mV at every corner | 0.13 mV | 0.17 mV (ff_hot) | petfold run, offset | extracted core | met |
+| V1 | 0.2 to 0.6 V over the box | 0.415 V | 0.323 to 0.510 V | petfold run, op | extracted core | met |
+| V1 minimum | at least 0.2 V | 0.337 V | 0.253 V (sf_hot) | petfold run, op | extracted core | met |
+| switch drain headroom | at least 0.27 V at 1.35 V | | 0.573 V (ss_cold) | petfold run, op | extracted core | met |
+| supply current | at most 7 mA at tt | 6.61 mA | | petfold run, op | extracted core | met |
+| start-up, N generator | at most 5 us | | 0.43 us (ss_cold, -25 C, 1.35 V) | petfold run, startup | extracted core | met |
+| start-up, P generator | at most 5 us | | 0.20 us (ss_cold, 70 C, 1.65 V) | petfold run, startup | extracted core | met |
+| start-up, Vlodc replica | at most 5 us | | 0.48 us (ss_cold, -25 C, 1.35 V) | petfold run, startup | extracted core | met |
+| IIP3, two tones on transistors | at least -8 dBm | -2.66 dBm | -3.97 dBm (ss_cold) | petfold run, twotone | extracted core | met |
+| IIP3 on the model | at least -8 dBm | | | model | model | not built, pending |
+| model against transistor gain | within 1 dB | | | model | model | not built, pending |
+| In - Ip per side, 30 seeds | at least 0.5 mA | | 0.95 mA | petfold run, offset | extracted core | met |
+| V1 over 30 seeds | 0.2 to 0.6 V | | 0.359 to 0.445 V | petfold run, offset | extracted core | met |
+| standby current (EN low) | at most 0.6 mA at tt | 0.486 mA | | petfold run, modes | extracted core | met |
+| power-down current (PD high) | 2 uA at tt, 10 uA at every corner | 0.014 uA | 0.52 uA (ff_hot) | petfold run, modes | extracted core | met |
+| DSB noise figure (stretch, an estimate from .noise) | 14 dB | 6.4 dB | 7.7 dB (ss_cold) | petfold run, noise | extracted core | met |
+| LO leakage, 30 seeds (stretch) | -45 dBm | | -65.1 dBm | petfold run, offset | extracted core | met |
+| DRC, LVS of the core | zero errors, a match | | | core run | extracted layout | met |
+| V1 of the core alone | 0.2 to 0.6 V | 0.462 V | 0.433 to 0.528 V | core run, core | extracted layout | met |
+| C(V1) of the core alone | at most 300 fF | 67.8 fF | 79.2 fF (ss_cold) | core run, core | extracted layout | met |
 
-`make compression` (gain bench on the schematic) puts the input 1 dB compression point at -14.0 dBm
-at tt and -14.7 dBm at ss_cold and fs_cold, recorded in `results/compression.txt`.
+The noise figure is an estimate from .noise with the switches held, as the design notes explain.
+`make crossings` ran each block's shortest bench at the crossings of the ranges (slow and cold with
+typical passives, fast and hot at 1.35 V, slow transistors with low passives, fast with high
+passives) and met every row there (`results/crossings.txt`). `make compression` puts the input
+1 dB compression point of each corner in `results/compression.txt`.
 
 ## Use
 
-The typical results (every testbench at tt, on the schematic):
+The typical results (every testbench at tt):
 
     make
 
-The tests that CI runs (the measurement tests, then the whole sign-off):
+The tests that CI runs (the measurement tests, the core layout, then both sign-off runs):
 
     make test
 
 `signoff` is a required tool: it is installed on the design machines and judges every row of the
-specification at every corner. Its last line decides. Only `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and
-`SIGNOFF FAIL` fails the run. The open items, with their measured figures, are in
-`signoff/pending`, which CI prints.
+specification at every corner, and DRC, LVS and extraction of the drawn core. Its last line
+decides. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
+listed in `signoff/pending`, and `SIGNOFF FAIL` fails the run. The open items, with their measured
+figures, are in `signoff/pending`, which CI prints.
 
-`make compression` sweeps the RF level through the gain bench on transistors at tt, ss_cold and
-fs_cold and writes the input 1 dB compression point of each corner to `results/compression.txt`.
+| target | what it does |
+|---|---|
+| `make layout` | draws the core with `layout/core.py` into `build/gds/petfold_core.gds`, with the klayout module of `$PYTHON_EXE` |
+| `make picture` | redraws `doc/core_layout.png` from that GDS |
+| `make compression` | sweeps the RF level through the gain bench at tt, ss_cold and fs_cold into `results/compression.txt` |
+| `make crossings` | runs op, startup, modes and gain at the crossings of the ranges (`benches/crossings.toml`) into `results/crossings.txt` |
 
 ## Layout of the repository
 
@@ -75,9 +95,10 @@ fs_cold and writes the input 1 dB compression point of each corner to `results/c
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `petfold` with its wire-load estimates |
 | `benches/` | ngspice testbenches, the shared source and match includes, and the measurement scripts |
-| `signoff/` | `petfold.toml`, the locked limits it includes, and the pending list |
-| `tests/` | tests of the measurement scripts, their inputs in `tests/cases/` |
-| `doc/` | design notes, the design review table and one note for each design failure |
+| `layout/` | the klayout.db script that draws the core, and the script that draws its picture |
+| `signoff/` | `petfold.toml`, the locked limits it includes, `core.toml` for the drawn core, and the pending list |
+| `tests/` | tests of the measurement scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design notes, the design review table, the core layout picture and one note for each design failure |
 | `results/` | recorded sweeps, each with the command that wrote it |
 
 The references of the technique are "Low-voltage folded-switching mixer with current-reuse in
