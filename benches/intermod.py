@@ -1,11 +1,10 @@
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
 
-from spectrum import MeasurementError, last_window, read_record, tone_amplitude
+from spectrum import MeasurementError, last_window, read_record, record_path, tone_amplitude
 
 COLUMNS = ("ifp", "ifn", "emfp", "emfn")
 WINDOW = 200e-9
@@ -100,15 +99,8 @@ def parse_arguments(argv):
 
 def main(argv=None):
     arguments = parse_arguments(sys.argv[1:] if argv is None else argv)
-    path = arguments.file
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("intermod: give --file or set SIGNOFF_DIR", file=sys.stderr)
-            return 1
-        path = os.path.join(folder, "twotone.txt")
-
     try:
+        path = record_path(arguments.file, "twotone", "intermod")
         if min(arguments.frf1, arguments.frf2, arguments.flo, arguments.rsource) <= 0:
             raise MeasurementError("frequencies and the source resistance must be positive")
         record = read_record(path, COLUMNS)

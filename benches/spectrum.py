@@ -207,6 +207,16 @@ def measure_quad(record, flo, window, rl):
     return [("quad_ma", side_p * 1e3), ("quad_ma", side_n * 1e3)]
 
 
+def record_path(given, name, program):
+    """The record to read: the given path, else NAME.txt in the run folder."""
+    if given is not None:
+        return given
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError(f"{program}: give --file or set SIGNOFF_DIR")
+    return os.path.join(folder, f"{name}.txt")
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(
         prog="spectrum.py", description="tone and offset figures from a wrdata record")
@@ -223,13 +233,11 @@ def parse_arguments(argv):
 
 def main(argv=None):
     arguments = parse_arguments(sys.argv[1:] if argv is None else argv)
-    path = arguments.file
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("spectrum: give --file or set SIGNOFF_DIR", file=sys.stderr)
-            return 1
-        path = os.path.join(folder, f"{arguments.mode}.txt")
+    try:
+        path = record_path(arguments.file, arguments.mode, "spectrum")
+    except MeasurementError as error:
+        print(error, file=sys.stderr)
+        return 1
     window = arguments.window if arguments.window is not None else WINDOWS[arguments.mode]
 
     try:

@@ -1,6 +1,5 @@
 import os
 import pathlib
-import subprocess
 import sys
 
 import pytest
@@ -11,6 +10,7 @@ SCRIPT = ROOT / "benches" / "compression.py"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import compression  # noqa: E402
+from scripts import figures, run_script  # noqa: E402
 
 KNOWN = [(-40, 12.0), (-30, 12.0), (-25, 11.8), (-20, 11.5), (-15, 10.5), (-10, 9.0)]
 
@@ -22,16 +22,7 @@ def write_table(path, rows, header="prf_dbm gain_db"):
 
 
 def run(*arguments, env=None):
-    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True,
-                          text=True, cwd=ROOT, env=env, timeout=60)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
+    return run_script(SCRIPT, *arguments, env=env)
 
 
 def test_known_point():

@@ -1,7 +1,6 @@
 import math
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -14,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 import intermod  # noqa: E402
+from scripts import GARBLED_RECORDS, figures, run_script  # noqa: E402
 from spectrum import MeasurementError  # noqa: E402
 from test_spectrum import uneven_grid, write_record  # noqa: E402
 
@@ -34,16 +34,7 @@ def emf(dbm):
 
 
 def run(*arguments, env=None):
-    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True,
-                          text=True, cwd=ROOT, env=env, timeout=60)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
+    return run_script(SCRIPT, *arguments, env=env)
 
 
 def source(time, emf1, emf2):
@@ -232,15 +223,7 @@ def test_colliding_frequencies_fail(grid):
         intermod.measure_intermod(record, FRF1, FRF2, 2.5125e9, 200e-9, 100)
 
 
-@pytest.mark.parametrize("name, reason", [
-    ("empty.txt", "empty"),
-    ("header_only.txt", "points"),
-    ("no_header.txt", "header"),
-    ("missing_column.txt", "lacks column emfn"),
-    ("non_numeric.txt", "non-numeric"),
-    ("nan_field.txt", "non-finite"),
-    ("ragged_row.txt", "fields"),
-])
+@pytest.mark.parametrize("name, reason", GARBLED_RECORDS)
 def test_garbled_records_fail(name, reason):
     result = run("--file", str(CASES / name))
     assert result.returncode != 0

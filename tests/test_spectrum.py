@@ -1,7 +1,6 @@
 import math
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -13,6 +12,7 @@ SCRIPT = ROOT / "benches" / "spectrum.py"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import spectrum  # noqa: E402
+from scripts import GARBLED_RECORDS, figures, run_script  # noqa: E402
 
 FIF = 10e6
 FRF = 2.51e9
@@ -37,16 +37,7 @@ def write_record(path, time, columns):
 
 
 def run(*arguments, env=None):
-    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True,
-                          text=True, cwd=ROOT, env=env, timeout=60)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
+    return run_script(SCRIPT, *arguments, env=env)
 
 
 def gain_columns(time, if_amplitude=10e-3, settling_amplitude=25e-3):
@@ -176,15 +167,7 @@ def test_lo_leakage_follows_source_resistor(offset_grid):
     assert values["lo_leak_dbm"] == pytest.approx(-63.0103 + 3.0103, abs=0.05)
 
 
-@pytest.mark.parametrize("name, reason", [
-    ("empty.txt", "empty"),
-    ("header_only.txt", "points"),
-    ("no_header.txt", "header"),
-    ("missing_column.txt", "lacks column emfn"),
-    ("non_numeric.txt", "non-numeric"),
-    ("nan_field.txt", "non-finite"),
-    ("ragged_row.txt", "fields"),
-])
+@pytest.mark.parametrize("name, reason", GARBLED_RECORDS)
 def test_garbled_files_fail(name, reason):
     result = run("gain", "--file", str(CASES / name))
     assert result.returncode != 0
