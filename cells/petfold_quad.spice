@@ -7,8 +7,8 @@ xm6 OUTN LOGN V1P VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=48 nf=12 ad=6.96 as=8
 xm7 OUTP LOGN V1N VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
 xm8 OUTN LOGP V1N VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
 
-* loads, four 1.2 kohm units in parallel a side (299 ohm), so that In - Ip of 1.5 mA at sf_hot drops
-* under 0.5 V; the eight units form one common-centroid array
+* loads, four 1.2 kohm units in parallel a side (299 ohm), so that In - Ip of 1.3 mA at sf_hot drops
+* 0.39 V, under the 0.5 V that the switch drains allow; the eight units form one common-centroid array
 xrlp1 VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=9.25
 xrlp2 VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=9.25
 xrlp3 VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=9.25
