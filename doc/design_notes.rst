@@ -262,7 +262,9 @@ The figures are from ``signoff run signoff/petfold.toml`` (rows gain, gain_weak_
 gain bench at -40 dBm available with the LO at its nominal level and with ``loamp`` at 0.708, and
 the noise estimate of the ``noise`` bench. With the LO 3 dB weaker the gain moves by less than
 0.1 dB at every corner. The lowest gain, 11.12 dB at sf_hot, leaves 6.1 dB above the 5 dB row on
-the extracted core. The load drop at ss_cold (0.31 V) is under the plan's 0.4 V, a budget that was
+the extracted core. The same bench on the schematic (``signoff sim signoff/petfold.toml gain
+--corner tt,ss_cold,ff_hot,fs_cold,sf_hot --schematic``) gives 13.34, 12.52, 13.41, 14.12 and
+12.23 dB, so the drawn core's wiring costs 1.0 to 1.2 dB. The load drop at ss_cold (0.31 V) is under the plan's 0.4 V, a budget that was
 set for IIP3, which the two-tone runs below meet there. The input
 match uses a 3.6 nH coil (Q of 8) against 0.8 pF of on-chip shunt MIM on each pin. Its loaded
 Q is close to one, so by hand (2 wL over 50 ohm + wL/8) the match gives about 6 dB of voltage gain
