@@ -22,13 +22,11 @@ rload ifp ifn 1k
 cloadp ifp 0 2p
 cloadn ifn 0 2p
 
-* wire-load estimates of the top level
+* wire-load estimates between the blocks, as in cells/petfold.spice
 cwrfp rfp 0 40f
 cwrfn rfn 0 40f
 cwlogp logp 0 30f
 cwlogn logn 0 30f
-cwv1p v1p 0 20f
-cwv1n v1n 0 20f
 cwoutp outp 0 25f
 cwoutn outn 0 25f
 cwifp ifp 0 20f

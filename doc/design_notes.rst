@@ -142,9 +142,9 @@ Quantity                            Value        Source
 Cc                                  76.6 fF      6 x 6 um cap_mim_m3_1, the kit's model at typical
 Cgate (two switch gates and wiring) 0.14 pF      by hand, with the 30 fF estimate ``cwlogp``
 A = VDD Cc / (2 (Cc + Cgate))       0.265 V      formula at 1.5 V
-A, measured at tt                   0.282 V      ``op`` waveform
-A, measured at fs_cold (1.65 V)     0.319 V      ``op`` waveform
-A, measured at sf_hot (1.35 V)      0.253 V      ``op`` waveform
+A, measured at tt                   0.282 V      ``op`` waveform, schematic
+A, measured at fs_cold (1.65 V)     0.319 V      ``op`` waveform, schematic
+A, measured at sf_hot (1.35 V)      0.253 V      ``op`` waveform, schematic
 Rb                                  15.4 kohm    w = 0.35 um, l = 14.5 um, the kit's model equations
 Rb (Cc + Cgate)                     3.3 ns       from the two lines above
 =================================== ============ ==================================================
@@ -174,23 +174,25 @@ xmt        nfet_03v3_nvt, 9 by 0.8 um       diode whose gate voltage is the V1 t
 ========== ================================ ===================================================
 
 These ratios follow the sizes of M1, M3 and the switches, and must be rescaled with them. The
-copies' drains sit at node sum, 0.399 V at tt against a V1 average of 0.416 V, because a 0.15 um
+copies' drains sit at node sum, 0.399 V at tt against a V1 average of 0.416 V on the schematic
+with the first loads of 473 ohm, because a 0.15 um
 device loses current quickly once its drain falls toward the crossing level. The V1 target is the
-gate voltage of a native diode (0.268 V at tt, 0.259 V at ss_cold and 0.274 V at ff_hot in runs of
+gate voltage of a native diode (0.268 V at tt, 0.259 V at ss_cold and 0.274 V at ff_hot in schematic
+runs of
 the ``op`` deck with the replica's nodes saved). It moves little with the replica current and falls
 as the thresholds fall and as the temperature rises, so it works against the rise of In - Ip.
 
 The replica also holds a state with almost no current, in which the M1 copy is in triode. A
 detector pulls the mirror's diode down while Vlodc is below its trip point (0.5 to 0.75 V over the
 corners, below the lowest running Vlodc of 0.845 V). In a run of the ``startup`` deck with Vlodc
-saved at ss_cold, -25 C and 1.35 V, Vlodc is within 13 mV of its final 1.010 V 0.5 us after PD
+saved at ss_cold, -25 C and 1.35 V, on the schematic, Vlodc is within 13 mV of its final 1.010 V 0.5 us after PD
 falls. In the same run with the detector's pull-down disabled, Vlodc was still at 0.36 V 1 us
 after PD fell.
 
 Vlodc has only 0.25 pF of MIM. With the LO held at DC both last-stage outputs rest at VDD, so when
 the LO starts both lines step down together and draw charge from Vlodc. A small capacitor lets the
 replica restore Vlodc inside the testbenches' 20 ns lead-in. In a run of the ``op`` deck at ss_cold
-with the record started at 0 ns, the average of V1 over 20 to 22 ns is within 2 mV of its average
+with the record started at 0 ns, on the schematic, the average of V1 over 20 to 22 ns is within 2 mV of its average
 over 28 to 30 ns. The replica has no amplifier loop, so there is no stability testbench for it.
 
 Operating point
@@ -236,7 +238,7 @@ total            6.61 mA   6.3 mA
 
 The total equals the ``op`` bench's idd_ma at tt, within the 7 mA of the specification. The IF
 buffer is over its budget because its followers carry 0.6 mA each for linearity (see the section
-on intermodulation), and the LO buffer by 0.1 mA. With the LO held at DC the chip draws 4.69 mA at
+on intermodulation), and the LO buffer by 0.1 mA. With the LO held at DC the chip draws 5.29 mA at
 tt (``modes`` bench, active_ma), because the lines then rest at Vlodc and the quad still runs.
 
 Output stack
