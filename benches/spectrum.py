@@ -125,16 +125,21 @@ def window_mean(t, v, t0, t1):
     return np.trapezoid(values, times) / (t1 - t0)
 
 
-def tone_amplitude(t, v, f, t0, t1):
+def tone_phasor(t, v, f, t0, t1):
     # trapezoidal projection onto cos and sin on the simulator's own time points, over exactly
     # the window, which must hold whole periods of every tone present to reject them. the mean
     # is removed first because an uneven grid lets a large dc level leak into the projection.
+    # the phase is taken at t0, so v = |p| cos(2 pi f (t - t0) + angle(p)).
     times, values = window_samples(t, v, t0, t1)
     values = values - np.trapezoid(values, times) / (t1 - t0)
     phase = 2 * math.pi * f * (times - t0)
     in_phase = np.trapezoid(values * np.cos(phase), times)
     quadrature = np.trapezoid(values * np.sin(phase), times)
-    return 2 / (t1 - t0) * math.hypot(in_phase, quadrature)
+    return 2 / (t1 - t0) * complex(in_phase, -quadrature)
+
+
+def tone_amplitude(t, v, f, t0, t1):
+    return abs(tone_phasor(t, v, f, t0, t1))
 
 
 def measure_gain(record, fif, frf, flo, window):

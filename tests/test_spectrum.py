@@ -93,6 +93,17 @@ def test_tone_amplitude_rejects_neighbours_on_uneven_grid():
     assert spectrum.tone_amplitude(time, signal, FIF, start, time[-1]) == pytest.approx(0.05, rel=1e-3)
 
 
+@pytest.mark.parametrize("phase", [0.4, 2.9, -1.7])
+def test_tone_phasor_known_phase(phase):
+    time = uneven_grid(120e-9, seed=4)
+    start = time[-1] - 100e-9
+    signal = (0.05 * np.cos(2 * np.pi * FIF * (time - start) + phase)
+              + 0.2 * np.cos(2 * np.pi * FLO * time) + 0.7)
+    phasor = spectrum.tone_phasor(time, signal, FIF, start, time[-1])
+    assert abs(phasor) == pytest.approx(0.05, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(phase, abs=1e-3)
+
+
 def test_window_mean_ignores_lo_ripple():
     time = uneven_grid(20e-9, seed=5)
     signal = 3.2e-3 + 0.1 * np.cos(2 * np.pi * FLO * time + 0.9)
