@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from spectrum import MeasurementError, last_window, read_record, record_path, tone_amplitude
+from spectrum import MeasurementError, last_window, read_record, record_path, tone_amplitude, tone_phasor
 
 COLUMNS = ("ifp", "ifn", "emfp", "emfn")
 WINDOW = 200e-9
@@ -22,6 +22,9 @@ STEPS_PER_PERIOD = 40
 # as missing
 MIN_TONE_RATIO = 0.1
 MIN_CONVERSION = 0.01
+
+# a product within 60 degrees of quadrature with its cubic reference has no sign to trust
+MIN_SIGN_COSINE = 0.5
 
 
 def dbm(amplitude, resistance):
@@ -83,6 +86,47 @@ def measure_intermod(record, frf1, frf2, flo, window, rsource):
         "im3_low_dbc": low_dbc,
         "im3_high_dbc": high_dbc,
     }
+
+
+def signed_phasor(time, output, frequency, t0, t1):
+    # a line below zero frequency is the mirror of the one measured at its magnitude
+    phasor = tone_phasor(time, output, abs(frequency), t0, t1)
+    return phasor if frequency > 0 else phasor.conjugate()
+
+
+def product_signs(record, frf1, frf2, flo, window):
+    """Sign of a3/a1 of a cubic from each IM3 product's phase against that of its fundamentals.
+
+    For y = a1 x + a3 x^3 the product at 2 f1 - f2 is (3/4) a3/a1^3 times p1^2 conj(p2), where p1 and
+    p2 are the IF tones' phasors, so the cosine of the angle between the two gives the sign. Both
+    tones must sit on one side of the LO.
+    """
+    intermod_frequencies(frf1, frf2, flo)
+    if (frf1 - flo) * (frf2 - flo) <= 0:
+        raise MeasurementError("both tones must lie on one side of the LO to give the IM3 phases")
+    tones = (frf1 - flo, frf2 - flo)
+    products = (2 * tones[0] - tones[1], 2 * tones[1] - tones[0])
+    time = record["time"]
+    frequencies = (frf1, frf2, flo) + tuple(abs(f) for f in tones + products)
+    t0, t1 = last_window(time, window, frequencies)
+
+    output = record["ifp"] - record["ifn"]
+    first, second = (signed_phasor(time, output, f, t0, t1) for f in tones)
+    references = (first ** 2 * second.conjugate(), second ** 2 * first.conjugate())
+    cosines = []
+    for frequency, reference in zip(products, references):
+        product = signed_phasor(time, output, frequency, t0, t1)
+        if abs(product) == 0 or abs(reference) == 0:
+            raise MeasurementError(f"the IM3 product at {abs(frequency):g} Hz or its tones are zero")
+        cosine = (product * reference.conjugate()).real / abs(product * reference)
+        if abs(cosine) < MIN_SIGN_COSINE:
+            raise MeasurementError(
+                f"the IM3 product at {abs(frequency):g} Hz is {math.degrees(math.acos(cosine)):.0f} degrees "
+                "from its cubic reference, too near quadrature for a sign")
+        cosines.append(cosine)
+    if cosines[0] * cosines[1] < 0:
+        raise MeasurementError("the two IM3 products disagree on the sign of the cubic")
+    return (1 if cosines[0] > 0 else -1), cosines
 
 
 def parse_arguments(argv):

@@ -252,3 +252,66 @@ def test_missing_signoff_dir_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "cannot read" in result.stderr
+
+
+@pytest.mark.parametrize("a3, sign", [(A3, -1), (-A3, 1)])
+def test_product_sign_known_answer(grid, a3, sign):
+    level = emf(-25)
+    record = cubic_record(grid, level, level, a3=a3)
+    measured, cosines = intermod.product_signs(record, FRF1, FRF2, FLO, 200e-9)
+    assert measured == sign
+    assert cosines == pytest.approx([sign, sign], abs=1e-3)
+
+
+@pytest.mark.parametrize("a3, sign", [(A3, -1), (-A3, 1)])
+def test_product_sign_with_tones_named_in_either_order(grid, a3, sign):
+    level = emf(-25)
+    record = cubic_record(grid, level, level, a3=a3)
+    assert intermod.product_signs(record, FRF2, FRF1, FLO, 200e-9)[0] == sign
+
+
+@pytest.mark.parametrize("a3, sign", [(A3, -1), (-A3, 1)])
+def test_product_sign_with_tones_below_the_lo(grid, a3, sign):
+    # 2.49 and 2.485 GHz fall at the same IF lines as the record's tones, mirrored
+    level = emf(-25)
+    record = cubic_record(grid, level, level, a3=a3)
+    assert intermod.product_signs(record, 2 * FLO - FRF1, 2 * FLO - FRF2, FLO, 200e-9)[0] == sign
+
+
+def test_product_sign_ignores_output_polarity(grid):
+    level = emf(-25)
+    record = cubic_record(grid, level, level)
+    swapped = dict(record, ifp=record["ifn"], ifn=record["ifp"])
+    assert intermod.product_signs(swapped, FRF1, FRF2, FLO, 200e-9)[0] == -1
+
+
+def test_product_in_quadrature_fails(grid):
+    # products a quarter period out of phase with the cubic's
+    time = grid
+    level = emf(-25)
+    record = cubic_record(time, level, level, a3=0.0)
+    phase1, phase2 = 0.3, -0.8
+    extra = 1e-3 * (np.cos(2 * np.pi * FLOW * time + 2 * phase1 - phase2 + np.pi / 2)
+                    + np.cos(2 * np.pi * FHIGH * time + 2 * phase2 - phase1 + np.pi / 2))
+    record = dict(record, ifp=record["ifp"] + extra / 2, ifn=record["ifn"] - extra / 2)
+    with pytest.raises(MeasurementError, match="quadrature"):
+        intermod.product_signs(record, FRF1, FRF2, FLO, 200e-9)
+
+
+def test_products_of_opposite_sign_fail(grid):
+    time = grid
+    level = emf(-25)
+    record = cubic_record(time, level, level, a3=0.0)
+    phase1, phase2 = 0.3, -0.8
+    extra = 1e-3 * (np.cos(2 * np.pi * FLOW * time + 2 * phase1 - phase2)
+                    - np.cos(2 * np.pi * FHIGH * time + 2 * phase2 - phase1))
+    record = dict(record, ifp=record["ifp"] + extra / 2, ifn=record["ifn"] - extra / 2)
+    with pytest.raises(MeasurementError, match="disagree"):
+        intermod.product_signs(record, FRF1, FRF2, FLO, 200e-9)
+
+
+def test_tones_across_the_lo_fail(grid):
+    level = emf(-25)
+    record = cubic_record(grid, level, level)
+    with pytest.raises(MeasurementError, match="one side of the LO"):
+        intermod.product_signs(record, FRF1, 2 * FLO - FRF2, FLO, 200e-9)
