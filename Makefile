@@ -9,8 +9,13 @@ LEVELS := -40,-30,-25,-20,-17,-14,-11,-8
 COMPRESSION_CORNERS := tt ss_cold fs_cold
 CROSSINGS := ss_cold_typres,ff_hot_lowvdd,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := op startup modes gain
+MODEL_CORNERS := tt,ss_cold,ff_hot,fs_cold,sf_hot
+MODEL_FIGURES := a1_v_per_v a3_per_v2 ulim_v iip3_fit_dbm iip3_dbm transistor_short_iip3_dbm model_gain_db transistor_gain_db gain_err_db fit_rms_db bench_s
+MODEL_RUNS := build/model-params
+# each corner's model bench runs four simulations at once
+MODEL_JOBS ?= 1
 
-.PHONY: results test unit signoff compression crossings layout picture
+.PHONY: results test unit signoff compression crossings layout picture model-params
 
 # signoff sim exits non-zero when a row misses, so every bench is run and the status comes last
 results:
@@ -65,5 +70,26 @@ crossings:
 	for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench 2>&1 | tee -a results/crossings.txt; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	exit $$status
+
+# the model bench at every corner, then each corner's parameter file into model/params and the
+# figures into results/model.txt. a missed row still leaves the files and makes the target fail.
+model-params:
+	@mkdir -p model/params
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) --out $(MODEL_RUNS) || status=1; \
+	echo "# written by make model-params: $(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS), on transistors (extracted core, other blocks schematic) and the model in Icarus; generated, do not edit" > results/model.txt; \
+	echo "corner $(MODEL_FIGURES)" >> results/model.txt; \
+	for corner in $(subst $(comma), ,$(MODEL_CORNERS)); do \
+	  run=$(MODEL_RUNS)/spec/model/$$corner; \
+	  cp $$run/params.txt model/params/$$corner.txt || exit 1; \
+	  row=$$corner; \
+	  for figure in $(MODEL_FIGURES); do \
+	    value=$$(sed -n "s/^$$figure = //p" $$run/command.log); \
+	    [ -n "$$value" ] || { echo "make model-params: $$run/command.log gives no $$figure" >&2; exit 1; }; \
+	    row="$$row $$value"; \
+	  done; \
+	  echo "$$row" | tee -a results/model.txt; \
 	done; \
 	exit $$status
