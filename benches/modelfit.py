@@ -10,10 +10,12 @@ FitError = spectrum.MeasurementError
 
 SOURCE_OHMS = 100.0
 
+MIN_ROWS = 3
+
 # one-tone points within this many dB of the smallest level's gain follow the cubic; the points
 # beyond set the clamp
 CUBIC_SPAN_DB = 0.5
-MIN_CUBIC_POINTS = 2
+MIN_CUBIC_POINTS = 1
 MIN_CLAMP_POINTS = 1
 
 # the largest one-tone amplitude must exceed the fitted clamp by 2%, else the clamp is a guess
@@ -74,6 +76,8 @@ def read_onetone(path):
     if sorted(header) != ["gain_db", "prf_dbm"]:
         raise FitError(f"{path} needs the columns prf_dbm and gain_db, not {' '.join(tokens)}")
     rows = sorted((row[header.index("prf_dbm")], row[header.index("gain_db")]) for row in values)
+    if len(rows) < MIN_ROWS:
+        raise FitError(f"{path} has {len(rows)} one-tone rows, at least {MIN_ROWS} are needed")
     levels = [level for level, _ in rows]
     if len(set(levels)) != len(levels):
         raise FitError(f"{path} lists one RF level twice")
@@ -158,7 +162,7 @@ def fit_cubic(levels, gains, twotone_volts, dbc, sign):
     raise FitError("the cubic fit did not converge in 50 steps")
 
 
-def fit_clamp(levels, gains, smallest, a1, a3):
+def fit_clamp(levels, gains, lowest, a1, a3):
     """ulim from the one-tone points past the cubic region, against the describing function."""
     amplitudes = available_volts(levels)
     largest = amplitudes[-1]
@@ -172,10 +176,10 @@ def fit_clamp(levels, gains, smallest, a1, a3):
     # the clamp lies above every amplitude that the cubic fit used, and never above the
     # turning point, where a compressive cubic would fold back
     upper = min(turning_point(a1, a3), 2 * largest)
-    if upper <= smallest:
+    if upper <= lowest:
         raise FitError(f"the turning point {upper:.4g} V lies below the one-tone amplitude "
-                       f"{smallest:.4g} V that the cubic fit used")
-    grid = np.geomspace(smallest, upper, 400)
+                       f"{lowest:.4g} V that the cubic fit used")
+    grid = np.geomspace(lowest, upper, 400)
     best = int(np.argmin([cost(ulim) for ulim in grid]))
     low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
     ratio = (math.sqrt(5) - 1) / 2
@@ -198,8 +202,12 @@ def fit(onetone, measured):
     twotone_volts = float(available_volts(measured["twotone_prf_dbm"]))
     a1, a3 = fit_cubic(levels[:count], gains[:count], twotone_volts, measured["im3_dbc"],
                        measured["im3_sign"])
-    smallest = float(available_volts(levels[count - 1]))
-    ulim = fit_clamp(levels[count:], gains[count:], smallest, a1, a3)
+    reach = float(available_volts(levels[count - 1]))
+    bend = 20 * math.log10(abs(1 + 0.75 * a3 / a1 * reach ** 2))
+    if abs(bend) > CUBIC_SPAN_DB:
+        raise FitError(f"the fitted cubic moves the gain at {levels[count - 1]:g} dBm by {bend:.2f} dB, "
+                       f"more than {CUBIC_SPAN_DB:g} dB, so the sweep needs a smaller level")
+    ulim = fit_clamp(levels[count:], gains[count:], reach, a1, a3)
 
     amplitudes = available_volts(levels)
     errors = 20 * np.log10(describing_function(amplitudes, a1, a3, ulim) / amplitudes) - gains

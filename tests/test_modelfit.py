@@ -142,7 +142,24 @@ def test_too_few_points_fail(tmp_path, grid):
     result, _ = fit_files(tmp_path, onetone_rows(A1, A3, ULIM, levels=(-30, -6)), measured_twotone(grid, A1, A3))
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "at least 2 are needed" in result.stderr
+    assert "2 one-tone rows, at least 3 are needed" in result.stderr
+
+
+def test_one_small_level_is_enough(tmp_path, grid):
+    # a circuit that compresses early leaves only the smallest level in the cubic region
+    result, _ = fit_files(tmp_path, onetone_rows(A1, 8 * A3, ULIM / 3), measured_twotone(grid, A1, 8 * A3))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["a1_v_per_v"] == pytest.approx(A1, rel=0.01)
+    assert values["a3_per_v2"] == pytest.approx(8 * A3, rel=0.03)
+
+
+def test_sweep_without_a_small_level_fails(tmp_path, grid):
+    rows = onetone_rows(A1, A3, ULIM, levels=(-9, -6, -3))
+    result, _ = fit_files(tmp_path, rows, measured_twotone(grid, A1, A3))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "needs a smaller level" in result.stderr
 
 
 def test_linear_sweep_fails(tmp_path):
