@@ -202,11 +202,11 @@ def fit(onetone, measured):
     twotone_volts = float(available_volts(measured["twotone_prf_dbm"]))
     a1, a3 = fit_cubic(levels[:count], gains[:count], twotone_volts, measured["im3_dbc"],
                        measured["im3_sign"])
-    reach = float(available_volts(levels[count - 1]))
-    bend = 20 * math.log10(abs(1 + 0.75 * a3 / a1 * reach ** 2))
+    bend = 20 * math.log10(abs(1 + 0.75 * a3 / a1 * float(available_volts(levels[0])) ** 2))
     if abs(bend) > CUBIC_SPAN_DB:
-        raise FitError(f"the fitted cubic moves the gain at {levels[count - 1]:g} dBm by {bend:.2f} dB, "
+        raise FitError(f"the fitted cubic moves the gain at {levels[0]:g} dBm by {bend:.2f} dB, "
                        f"more than {CUBIC_SPAN_DB:g} dB, so the sweep needs a smaller level")
+    reach = float(available_volts(levels[count - 1]))
     ulim = fit_clamp(levels[count:], gains[count:], reach, a1, a3)
 
     amplitudes = available_volts(levels)
