@@ -10,7 +10,7 @@ COMPRESSION_CORNERS := tt ss_cold fs_cold
 CROSSINGS := ss_cold_typres,ff_hot_lowvdd,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := op startup modes gain
 
-.PHONY: results test unit signoff compression crossings layout picture
+.PHONY: results test unit signoff compression crossings layout picture model-test
 
 # signoff sim exits non-zero when a row misses, so every bench is run and the status comes last
 results:
@@ -18,7 +18,7 @@ results:
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || status=1; done; \
 	exit $$status
 
-test: layout unit signoff
+test: layout unit model-test signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -65,5 +65,63 @@ crossings:
 	for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench 2>&1 | tee -a results/crossings.txt; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	exit $$status
+
+MODEL_BUILD := build/model
+MODEL_PASS := $(sort $(wildcard tests/cases/model_pass_*.txt model/params/*.txt))
+MODEL_FAIL := $(sort $(wildcard tests/cases/model_fail_*.txt))
+VERILATOR_FLAGS := --binary --timing -Wall -j 1
+
+# the testbench in both simulators on every parameter file meant to pass, then every broken file,
+# which must stop the model with the words on its "# expect:" line. the driver's record is read
+# back once in each simulator.
+model-test:
+	@for tool in iverilog vvp verilator; do \
+	  command -v $$tool > /dev/null || { echo "make model-test: $$tool is missing" >&2; exit 1; }; \
+	done
+	@mkdir -p $(MODEL_BUILD)/log
+	iverilog -g2012 -o $(MODEL_BUILD)/tb_petfold.vvp model/petfold.sv model/tb_petfold.sv
+	iverilog -g2012 -o $(MODEL_BUILD)/petfold_drive.vvp model/petfold.sv model/drive.sv
+	verilator $(VERILATOR_FLAGS) --top-module tb_petfold -Mdir $(MODEL_BUILD)/verilator_tb -o tb_petfold \
+	  model/petfold.sv model/tb_petfold.sv > $(MODEL_BUILD)/log/verilator_tb.log
+	verilator $(VERILATOR_FLAGS) --top-module petfold_drive -Mdir $(MODEL_BUILD)/verilator_drive -o petfold_drive \
+	  model/petfold.sv model/drive.sv > $(MODEL_BUILD)/log/verilator_drive.log
+	@status=0; \
+	icarus_tb="vvp -n $(MODEL_BUILD)/tb_petfold.vvp"; verilator_tb=$(MODEL_BUILD)/verilator_tb/tb_petfold; \
+	icarus_drive="vvp -n $(MODEL_BUILD)/petfold_drive.vvp"; verilator_drive=$(MODEL_BUILD)/verilator_drive/petfold_drive; \
+	for params in $(MODEL_PASS); do \
+	  for sim in icarus verilator; do \
+	    log=$(MODEL_BUILD)/log/$$sim.$$(echo $$params | tr / _); run=$${sim}_tb; \
+	    if $${!run} +petfold_params=$$params > $$log 2>&1 && grep -q '^tb_petfold: PASS' $$log; then \
+	      echo "$$sim $$params: pass"; \
+	    else \
+	      echo "$$sim $$params: FAIL, see $$log"; grep -m 20 -e FAIL -e atal $$log; status=1; \
+	    fi; \
+	  done; \
+	done; \
+	for params in $(MODEL_FAIL) $(MODEL_BUILD)/absent.txt; do \
+	  expect=$$(sed -n 's/^# expect: //p' $$params 2> /dev/null); \
+	  [ -e $$params ] || expect="cannot open parameter file"; \
+	  if [ -z "$$expect" ]; then echo "$$params has no '# expect:' line"; status=1; continue; fi; \
+	  for sim in icarus verilator; do \
+	    log=$(MODEL_BUILD)/log/$$sim.$$(echo $$params | tr / _); run=$${sim}_tb; \
+	    if ( $${!run} +petfold_params=$$params > $$log 2>&1 ) 2> /dev/null; then \
+	      echo "$$sim $$params: ran to the end, must stop"; status=1; \
+	    elif grep -qF "$$expect" $$log; then \
+	      echo "$$sim $$params: stopped as it must ($$expect)"; \
+	    else \
+	      echo "$$sim $$params: stopped without \"$$expect\", see $$log"; status=1; \
+	    fi; \
+	  done; \
+	done; \
+	for sim in icarus verilator; do \
+	  record=$(MODEL_BUILD)/$$sim.gain.txt; run=$${sim}_drive; rm -f $$record; \
+	  if $${!run} +params=tests/cases/model_pass_typical.txt +record=$$record > $(MODEL_BUILD)/log/$$sim.drive.log 2>&1 \
+	    && figures=$$($(PYTHON) benches/spectrum.py gain --file $$record); then \
+	    echo "$$sim driver record, -40 dBm:" $$figures; \
+	  else \
+	    echo "$$sim driver record: FAIL, see $(MODEL_BUILD)/log/$$sim.drive.log"; status=1; \
+	  fi; \
 	done; \
 	exit $$status
