@@ -111,42 +111,45 @@ module petfold #(parameter string PARAMS = "model/params/tt.txt") (
     int line_number = 0;
     int index;
     string line, name, value;
+    logic [8*1024-1:0] buffer;
     real number;
     bit [PARAMETER_COUNT-1:0] seen = '0;
 
     fd = $fopen(file, "r");
     if (fd == 0) $fatal(1, "petfold: cannot open parameter file %s", file);
 
-    while ($fgets(line, fd) != 0) begin
+    // lines are read into a vector, because icarus 12 takes no string in $fgets
+    buffer = '0;
+    while ($fgets(buffer, fd) != 0) begin
+      line = string'(buffer);
+      buffer = '0;
       line_number++;
       name = word(line, 0);
       value = word(line, 1);
-      if (name == "") continue;
-      if (value == "" || word(line, 2) != "")
-        $fatal(1, "petfold: %s line %0d is not a name and a value", file, line_number);
-      index = parameter_index(name);
-      if (index < 0) $fatal(1, "petfold: %s line %0d names no parameter (%s)", file, line_number, name);
-      if (seen[index]) $fatal(1, "petfold: %s line %0d repeats %s", file, line_number, name);
-      seen[index] = 1'b1;
-      if (index == 0) begin
-        corner = value;
-        continue;
+      if (name != "") begin
+        if (value == "" || word(line, 2) != "")
+          $fatal(1, "petfold: %s line %0d is not a name and a value", file, line_number);
+        index = parameter_index(name);
+        if (index < 0) $fatal(1, "petfold: %s line %0d names no parameter (%s)", file, line_number, name);
+        if (seen[index]) $fatal(1, "petfold: %s line %0d repeats %s", file, line_number, name);
+        seen[index] = 1'b1;
+        if (index != 0 && (!is_number(value) || $sscanf(value, "%f", number) != 1))
+          $fatal(1, "petfold: %s line %0d has no number for %s (%s)", file, line_number, name, value);
+        case (index)
+          0: corner = value;
+          1: vdd_nominal = number;
+          2: a1 = number;
+          3: a3 = number;
+          4: ulim = number;
+          5: offset = number;
+          6: vcm = number;
+          7: v_standby = number;
+          8: v_pd = number;
+          9: idd_run = number;
+          10: idd_standby = number;
+          default: idd_pd = number;
+        endcase
       end
-      if (!is_number(value) || $sscanf(value, "%f", number) != 1)
-        $fatal(1, "petfold: %s line %0d has no number for %s (%s)", file, line_number, name, value);
-      case (index)
-        1: vdd_nominal = number;
-        2: a1 = number;
-        3: a3 = number;
-        4: ulim = number;
-        5: offset = number;
-        6: vcm = number;
-        7: v_standby = number;
-        8: v_pd = number;
-        9: idd_run = number;
-        10: idd_standby = number;
-        default: idd_pd = number;
-      endcase
     end
     $fclose(fd);
 
