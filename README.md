@@ -89,6 +89,7 @@ figures, are in `signoff/pending`, which CI prints.
 | `make compression` | sweeps the RF level through the gain bench at tt, ss_cold and fs_cold into `results/compression.txt` |
 | `make crossings` | runs op, startup, modes and gain at the crossings of the ranges (`benches/crossings.toml`) into `results/crossings.txt` |
 | `make model-test` | runs the model's testbench in Icarus and Verilator on every parameter case (`doc/model.rst`) |
+| `make model-params` | runs the model bench at the five corners, copies each corner's fitted parameters to `model/params/CORNER.txt` and writes `results/model.txt` (`MODEL_JOBS` corners at once, four simulations each) |
 
 ## Layout of the repository
 
@@ -97,7 +98,7 @@ figures, are in `signoff/pending`, which CI prints.
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `petfold` with its wire-load estimates |
 | `benches/` | ngspice testbenches, the shared source and match includes, and the measurement scripts |
 | `layout/` | the klayout.db script that draws the core, and the script that draws its picture |
-| `model/` | the real-number model, its record driver and its testbench |
+| `model/` | the real-number model, its record driver and its testbench, and in `params/` the parameters that the model bench fitted at each corner |
 | `signoff/` | `petfold.toml`, the locked limits it includes, `core.toml` for the drawn core, and the pending list |
 | `tests/` | tests of the measurement scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design notes, the design review table, the core layout picture and one note for each design failure |
