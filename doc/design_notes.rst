@@ -432,3 +432,117 @@ strip than OUTN. A run of the same deck with the two LO levels swapped, which is
 testbench, reversed the difference (before the loads were redrawn), so it alternates with the LO
 and averages out over a period. The mismatch-free offset on the extracted core stays within
 0.17 mV at every corner (row offset_nominal).
+
+Model
+-----
+
+``model/petfold.sv`` is the real-number model of the whole mixer, and ``doc/model.rst`` gives its
+ports, modes, parameter file and testbench. In normal operation it converts the available
+differential RF x = RFP - RFN with the sign of the LO, u = LPF{(pi/2) x sign(LOP - LON)}, clamps u
+to plus and minus ulim, bends it to y = a1 u + a3 u^3 and places y plus the offset differentially
+around vcm, with idd = idd_run. Standby and power-down give fixed output levels and currents.
+Below the clamp one tone of available amplitude A gives an IF amplitude of a1 A + (3/4) a3 A^3,
+and the IIP3 is sqrt(4/3 abs(a1/a3)) in available volts, with a power of A^2/(2 x 100 ohm).
+
+Model bench
+~~~~~~~~~~~
+
+The ``model`` bench of ``signoff/petfold.toml`` runs ``benches/modelbench.py`` once a corner. It
+simulates the whole circuit on transistors (extracted core, other blocks schematic) with the
+sources, LO and IF load of the other testbenches, at the corner's supply and temperature, in nine
+ngspice runs, four at a time:
+
+================ ============================================ ================== ===============================
+Run              Stimulus                                     Length             Gives
+================ ============================================ ================== ===============================
+one tone (6)     2.51 GHz at -30, -20, -15, -12, -9, -6 dBm   30 ns and 100 ns   gain at each level, and offset,
+                                                                                 vcm and idd_run at -30 dBm
+two tones        2.52 and 2.53 GHz, -25 dBm each              30 ns and 100 ns   IM3 in dBc and its sign
+gain             ``benches/gain.sp`` unchanged                 200 ns             transistor gain
+modes            ramp, EN low at 14 us, PD high at 22 us      32 us              standby and power-down currents
+                                                                                 and output levels
+================ ============================================ ================== ===============================
+
+The two tones 10 MHz apart put the IF lines at 20 and 30 MHz and the products at 10 and 40 MHz,
+so a 100 ns window holds every line, half the window of the twotone bench. The IM3 products are
+measured by ``benches/intermod.py``, and the worse one is fitted. The sign of a3 comes from the
+phase of each product against 2 phase(f1) - phase(f2) of the IF tones (``product_signs``, on the
+phasor of ``spectrum.tone_phasor``). A product within 60 degrees of quadrature, or two products of
+opposite sign, stop the bench. Both products sit 153 to 175 degrees from that reference over the
+corners, so the circuit is compressive everywhere. The offset is small
+against any row because the runs have no mismatch. The output levels in standby and power-down
+still creep up by 2 to 5 mV/us at the end of their windows (the followers' sources are charged
+only by leakage), so v_standby and v_pd are the means over the windows of ``benches/modes.sp``.
+
+``benches/modelfit.py`` turns these figures into the parameter file ``params.txt`` of the run:
+
+- The one-tone points within 0.5 dB of the smallest level's gain, together with the two-tone
+  product, give a1 and a3 by least squares on their dB errors, with the sign of a3 as measured.
+  The fit stops if the cubic bends the gain at the smallest level by more than 0.5 dB.
+- The points beyond give ulim against the model's own describing function, the fundamental of
+  the clamped cubic computed over 1024 phases. ulim lies between the largest amplitude of the
+  cubic points and the turning point sqrt(a1/(3 abs(a3))), and it must lie 2% under the largest
+  amplitude of the sweep, else the sweep has not reached it.
+- ``fit_rms_db`` is the rms error of every one-tone gain and of the two-tone product against the
+  clamped cubic, with the two-tone lines computed over 128 by 128 phases.
+
+The transistors compress more gently than a clamp, so at tt, ss_cold, ff_hot and sf_hot the best
+ulim is the turning point itself, and the cubic's own flattening does the rest. Last, the bench
+compiles the model with ``iverilog -g2012`` and runs ``model/drive.sv`` twice: two tones at 2.51
+and 2.515 GHz, -25 dBm each, from 99 to 300 ns, measured by ``benches/intermod.py``
+(``iip3_dbm``), and one tone at -40 dBm to 200 ns, measured by ``benches/spectrum.py``
+(``model_gain_db``). It prints ``gain_err_db``, the magnitude of model_gain_db - transistor_gain_db, the fitted
+coefficients, the IIP3 that they imply (``iip3_fit_dbm``) and the transistor figures it measured.
+Any failed simulation, measurement, fit or Icarus run stops it with a message and a non-zero exit.
+
+The lead-in was chosen from 200 ns records started at 0 ns at tt. A 100 ns window that starts at
+15, 30 and 99 ns gives 12.325, 12.324 and 12.321 dB of gain at -40 dBm, and the two tones above
+give an IIP3 of -2.84, -2.73 and -2.61 dBm after 20, 30 and 99 ns. After 30 ns the gain is within
+0.005 dB and the IIP3 within 0.15 dB of the longer lead-in. One run whose tone steps from -30 to
+-14 to -8 dBm, from a behavioural source in place of ``benches/match.inc``, settled within 5 ns
+of each step (11.6991 and 9.3535 dB against 11.6994 and 9.3491 dB after 99 ns in ``make
+compression``). For six levels such a run would cost 660 ns in one process against 786 ns in six,
+but it would last about 200 s alone, while the separate runs take 45 to 60 s each. With the
+corners sharing the cores, the bench lasts as long as its longest process, so the levels are
+separate runs with the sources of ``benches/match.inc``.
+
+``make model-params`` ran the bench at the five corners one after another (``-j 1``), each with
+its four simulations at a time. One corner took 96 to 126 s (``bench_s``), its longest single
+run 57 to 78 s, and the five corners used 29.7 minutes of CPU, about 6 minutes a corner. The five
+corners running together on 8 cores were not timed. From that CPU time they need at least
+3.7 minutes on 8 free cores.
+
+Model against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model figures are from ``make model-params`` (``results/model.txt``), the Icarus runs of the
+model with each corner's parameters. The transistor IIP3 is row iip3_transistor of the twotone
+bench (``signoff sim signoff/petfold.toml twotone --corner tt,ss_cold,ff_hot,fs_cold,sf_hot``,
+the table above), and the transistor gain is the model bench's own run of ``benches/gain.sp``,
+which gives exactly the figures of the gain row. Both are on the extracted core with the other
+blocks as schematics.
+
+=========== =========== =========== ====== =========== =========== ======== ======== =========
+Corner      IIP3 model  IIP3 trans. Diff.  Gain model  Gain trans. Diff.    a3       ulim
+=========== =========== =========== ====== =========== =========== ======== ======== =========
+tt          -2.73 dBm   -2.66 dBm   -0.07  12.338 dB   12.321 dB   0.017    -50.9    0.165 V
+ss_cold     -3.93 dBm   -3.97 dBm   +0.04  11.308 dB   11.307 dB   0.001    -59.3    0.144 V
+ff_hot      -2.22 dBm   -2.16 dBm   -0.06  12.496 dB   12.482 dB   0.013    -46.2    0.174 V
+fs_cold     -2.92 dBm   -2.74 dBm   -0.18  13.052 dB   13.044 dB   0.007    -57.8    0.142 V
+sf_hot      -3.36 dBm   -3.40 dBm   +0.04  11.128 dB   11.120 dB   0.008    -51.1    0.153 V
+=========== =========== =========== ====== =========== =========== ======== ======== =========
+
+a3 is in 1/V^2. The fit's rms error is 0.06 to 0.32 dB, and the worst single point is 0.77 dB
+(sf_hot). The model's IIP3 equals the bench's own two-tone at 2.52 and 2.53 GHz within 0.005 dB
+at every corner, because the fit matches that product and the model has no memory. The remaining
+difference from the twotone bench, at most 0.18 dB, comes from the other tone spacing, whose IF
+lines and products fall at other frequencies, and from the shorter lead-in. The model's gain lies
+within 0.01 dB of 20 log10(a1) (the sampled LO and the cubic at -40 dBm), and a1 comes from the fit
+at -30 to -15 dBm, so it agrees with the separate -40 dBm transistor run within 0.02 dB.
+
+The planted fault ``ifbuf_sink_per_finger`` draws the IF sinks with w = 5 um, the width of one of
+their four fingers, where the kit's w is the total. The followers then lose most of their bias
+and their IM3 returns. ``signoff sim signoff/petfold.toml model`` on a patched copy gave a model
+IIP3 of -10.67 dBm at tt, -13.39 dBm at ss_cold, -7.01 dBm at ff_hot, -12.72 dBm at fs_cold and
+-8.96 dBm at sf_hot, so row iip3 misses at four corners, while the model still followed the
+transistor gain within 0.025 dB.
