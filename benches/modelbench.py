@@ -205,22 +205,24 @@ def simulate(folder, text, stop):
                     last = line
     except OSError:
         raise BenchError(f"ngspice in {folder} wrote no record")
-    if not header or last is None or abs(float(last.split()[0]) - stop) > 1e-3 * stop:
+    try:
+        end = float(last.split()[0]) if header and last else None
+    except ValueError:
+        end = None
+    if end is None or abs(end - stop) > 1e-3 * stop:
         raise BenchError(f"the record in {folder} does not reach {stop:g} s")
     return header, seconds
 
 
 def run_transistors(env, folder):
-    runs = {f"onetone_{level}": (onetone_deck(env, level), LEAD_IN + WINDOW) for level in LEVELS}
-    runs["twotone"] = (twotone_deck(env), LEAD_IN + WINDOW)
-    runs["gain"] = (gain_deck(env), 200e-9)
+    # the longest run starts first, and the modes run, which is short on the cpu, last
+    runs = {"gain": (gain_deck(env), 200e-9), "twotone": (twotone_deck(env), LEAD_IN + WINDOW)}
+    runs.update({f"onetone_{level}": (onetone_deck(env, level), LEAD_IN + WINDOW) for level in LEVELS})
     runs["modes"] = (modes_deck(env), 32e-6)
 
     seconds = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        # longest first, so that the slowest run does not start last
-        order = sorted(runs, key=lambda name: -runs[name][1] if name != "modes" else 0)
-        futures = {name: pool.submit(simulate, folder / name, *runs[name]) for name in order}
+        futures = {name: pool.submit(simulate, folder / name, *runs[name]) for name in runs}
         failures = []
         for name, future in futures.items():
             try:
@@ -232,10 +234,6 @@ def run_transistors(env, folder):
     return seconds
 
 
-def window(record, frequencies):
-    return spectrum.last_window(record["time"], WINDOW, frequencies)
-
-
 def measure_transistors(folder):
     onetone = []
     for level in LEVELS:
@@ -243,7 +241,7 @@ def measure_transistors(folder):
                                       ("ifp", "ifn", "emfp", "emfn", "idd"))
         onetone.append((level, spectrum.measure_gain(record, FIF, FRF, FLO, WINDOW)["gain_db"]))
         if level == min(LEVELS):
-            t0, t1 = window(record, (FIF, FRF, FLO))
+            t0, t1 = spectrum.last_window(record["time"], WINDOW, (FIF, FRF, FLO))
             difference = record["ifp"] - record["ifn"]
             common = (record["ifp"] + record["ifn"]) / 2
             measured = {
