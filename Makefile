@@ -5,12 +5,14 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/petfold.toml
 CORE_CONFIG := signoff/core.toml
 BENCHES := gain offset op startup modes noise lobuf twotone
-LEVELS := -40,-30,-25,-20,-17,-14,-11,-8
-COMPRESSION_CORNERS := tt ss_cold fs_cold
+JOBS ?= 3
+LEVELS := -40,-30,-25,-20,-17,-14,-11,-8,-5
+COMPRESSION_CORNERS := tt ss_cold ff_hot fs_cold
+SEEDS := 300
 CROSSINGS := ss_cold_typres,ff_hot_lowvdd,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := op startup modes gain
 
-.PHONY: results test unit signoff compression crossings layout picture
+.PHONY: results test unit signoff compression crossings offset-seeds model-sweep twotone-spectrum record plots layout picture
 
 # signoff sim exits non-zero when a row misses, so every bench is run and the status comes last
 results:
@@ -38,24 +40,110 @@ picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/petfold_core.gds doc/core_layout.png
 
 comma := ,
-RUNS := build/signoff/petfold.sim.gain/spec/gain
+space := $(empty) $(empty)
+COMPRESSION_RUN := build/compression
 
-# the gain bench at each rf level, then the input 1 dB point of each corner. a sim
-# that misses a row still leaves its figure; a missing figure makes the table garbled and fails here.
+# the gain bench at each rf level and corner, then the input 1 dB point of each corner. loamp=1
+# keeps the row gain_weak_lo from running every level a second time. a sim that misses a row
+# still leaves its figure; a missing figure makes the table garbled and fails here.
 compression:
-	@mkdir -p build/compression
-	@echo "# written by make compression: gain bench on transistors (extracted core, other blocks schematic), $(LEVELS) dBm" > results/compression.txt
-	@for corner in $(COMPRESSION_CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) gain --corner $$corner --at prf_dbm=$(LEVELS) > /dev/null; \
-	  table=build/compression/$$corner.txt; \
+	@mkdir -p $(COMPRESSION_RUN)
+	@echo "# written by make compression: signoff sim $(CONFIG) gain --corner $(subst $(space),$(comma),$(COMPRESSION_CORNERS)) --at loamp=1 --at prf_dbm=$(LEVELS), on transistors (extracted core, other blocks schematic)" > results/compression.txt
+	@$(SIGNOFF) sim $(CONFIG) gain -j $(JOBS) --corner $(subst $(space),$(comma),$(COMPRESSION_CORNERS)) \
+	  --at loamp=1 --at prf_dbm=$(LEVELS) --out $(COMPRESSION_RUN)/sim > $(COMPRESSION_RUN)/sim.log || true
+	@status=0; \
+	for corner in $(COMPRESSION_CORNERS); do \
+	  table=$(COMPRESSION_RUN)/$$corner.txt; \
 	  echo "prf_dbm gain_db" > $$table; \
 	  for level in $(subst $(comma), ,$(LEVELS)); do \
-	    echo "$$level $$(sed -n 's/^gain_db = //p' $(RUNS)/$${corner}_prf_dbm_$$level.0/post.log)" >> $$table; \
+	    echo "$$level $$(sed -n 's/^gain_db = //p' $(COMPRESSION_RUN)/sim/spec/gain/$${corner}_loamp_1.0_prf_dbm_$$level.0/post.log)" >> $$table; \
 	  done; \
-	  figures=$$($(PYTHON) benches/compression.py $$table); status=$$?; \
+	  figures=$$($(PYTHON) benches/compression.py $$table); code=$$?; \
 	  echo "$$corner $$(echo $$figures) $$(tr '\n' ' ' < $$table)" | tee -a results/compression.txt; \
-	  if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit 1; fi; \
+	  if [ $$code -ne 0 ] && [ $$code -ne 3 ]; then status=1; fi; \
+	done; \
+	exit $$status
+
+# the offset bench over $(SEEDS) mismatch samples at tt. sample n has seed n, so the first 30 are
+# those of the offset row. a missed row is recorded like a met one and makes the target fail.
+OFFSET_RUN := build/offset_seeds
+
+offset-seeds:
+	@mkdir -p $(OFFSET_RUN)
+	@command="signoff sim $(CONFIG) offset --corner tt --samples $(SEEDS)"; \
+	echo "# written by make offset-seeds: $$command, extracted core, other blocks schematic" > results/offset_seeds.txt; \
+	$(SIGNOFF) sim $(CONFIG) offset -j $(JOBS) --corner tt --samples $(SEEDS) --out $(OFFSET_RUN)/sim > $(OFFSET_RUN)/sim.log; \
+	status=$$?; \
+	$(PYTHON) benches/seeds.py $(OFFSET_RUN)/sim/spec/offset $(SEEDS) >> results/offset_seeds.txt 2>&1 || status=1; \
+	grep -E '^(row|Not a sign-off)' $(OFFSET_RUN)/sim.log | sed 's/^/# /' >> results/offset_seeds.txt; \
+	grep -vE '^[0-9]' results/offset_seeds.txt; \
+	exit $$status
+
+# the model's record driver in icarus, two tones at each level of SWEEP_LEVELS at tt. a level
+# whose run or measurement fails is recorded with its message and makes the target fail.
+MODEL_SOURCES := model/petfold.sv model/drive.sv
+MODEL_RUN := build/model
+MODEL_PARAMS := model/params/tt.txt
+SWEEP_LEVELS := -40 -35 -30 -25 -20 -15 -10 -5
+TWOTONE := +tones=2 +stop_ns=300
+
+$(MODEL_RUN)/drive: $(MODEL_SOURCES)
+	@mkdir -p $(MODEL_RUN)
+	iverilog -g2012 -s petfold_drive -o $@ $(MODEL_SOURCES)
+
+model-sweep: $(MODEL_RUN)/drive
+	@echo "# written by make model-sweep: vvp $(MODEL_RUN)/drive +params=$(MODEL_PARAMS) $(TWOTONE) +prf_dbm=LEVEL, then benches/intermod.py, on the model" > results/model_twotone_sweep.txt
+	@echo "prf_dbm if_mv im3_low_dbc im3_high_dbc iip3_dbm" >> results/model_twotone_sweep.txt
+	@status=0; \
+	for level in $(SWEEP_LEVELS); do \
+	  record=$(MODEL_RUN)/twotone_$$level.txt; \
+	  if ! vvp -n $(MODEL_RUN)/drive +params=$(MODEL_PARAMS) $(TWOTONE) +prf_dbm=$$level +record=$$record > $(MODEL_RUN)/twotone_$$level.log 2>&1; then \
+	    echo "# $$level dBm: the model run failed: $$(tail -n 1 $(MODEL_RUN)/twotone_$$level.log)" >> results/model_twotone_sweep.txt; status=1; continue; \
+	  fi; \
+	  if ! figures=$$($(PYTHON) benches/intermod.py --file $$record 2>&1); then \
+	    echo "# $$level dBm: $$figures" >> results/model_twotone_sweep.txt; status=1; continue; \
+	  fi; \
+	  row=$$level; \
+	  for name in if_mv im3_low_dbc im3_high_dbc iip3_dbm; do \
+	    row="$$row $$(echo "$$figures" | sed -n "s/^$$name = //p")"; \
+	  done; \
+	  echo "$$row" >> results/model_twotone_sweep.txt; \
+	done; \
+	cat results/model_twotone_sweep.txt; \
+	exit $$status
+
+# the twotone bench at tt and the model with the same tones at -25 dBm each, projected onto every
+# multiple of 5 MHz up to 50 MHz. a missed row of the bench still leaves its record.
+SPECTRUM_RUN := build/twotone_spectrum
+
+twotone-spectrum: $(MODEL_RUN)/drive
+	@mkdir -p $(SPECTRUM_RUN)
+	@echo "# written by make twotone-spectrum: signoff sim $(CONFIG) twotone --corner tt (extracted core, other blocks schematic) and vvp $(MODEL_RUN)/drive +params=$(MODEL_PARAMS) $(TWOTONE) +prf_dbm=-25 (model), then benches/ifspectrum.py, peak amplitude of IFP - IFN" > results/twotone_spectrum_tt.txt
+	@$(SIGNOFF) sim $(CONFIG) twotone --corner tt -j 1 --out $(SPECTRUM_RUN)/sim > $(SPECTRUM_RUN)/sim.log || true
+	@status=0; \
+	vvp -n $(MODEL_RUN)/drive +params=$(MODEL_PARAMS) $(TWOTONE) +prf_dbm=-25 +record=$(SPECTRUM_RUN)/model.txt > $(SPECTRUM_RUN)/model.log 2>&1 \
+	  || { echo "# the model run failed: $$(tail -n 1 $(SPECTRUM_RUN)/model.log)" >> results/twotone_spectrum_tt.txt; status=1; }; \
+	$(PYTHON) benches/ifspectrum.py transistor=$(SPECTRUM_RUN)/sim/spec/twotone/tt/twotone.txt model=$(SPECTRUM_RUN)/model.txt \
+	  >> results/twotone_spectrum_tt.txt 2>&1 || status=1; \
+	cat results/twotone_spectrum_tt.txt; \
+	exit $$status
+
+# signoff's last table, for the datasheet and the plots. RECORD_RUN and RECORD_COMMAND name
+# another run, for example a signoff sim of a few benches.
+RECORD_RUN ?= build/signoff/petfold
+RECORD_COMMAND ?= signoff run $(CONFIG)
+
+record:
+	@for file in values.csv table.md; do \
+	  [ -s $(RECORD_RUN)/spec/$$file ] || { echo "make record: $(RECORD_RUN)/spec/$$file is missing, run $(RECORD_COMMAND) first" >&2; exit 1; }; \
 	done
+	@stamp=$$(date -u -r $(RECORD_RUN)/spec/values.csv '+%Y-%m-%d %H:%M UTC'); \
+	{ echo "# copied by make record from $(RECORD_RUN)/spec, written by $(RECORD_COMMAND) at $$stamp"; cat $(RECORD_RUN)/spec/values.csv; } > results/signoff_values.csv; \
+	{ echo "<!-- copied by make record from $(RECORD_RUN)/spec, written by $(RECORD_COMMAND) at $$stamp -->"; cat $(RECORD_RUN)/spec/table.md; } > results/signoff_table.md
+	@head -n 1 results/signoff_values.csv
+
+plots:
+	$(PYTHON) doc/plots.py
 
 # each block's shortest bench once at the crossings of the ranges. a missed row is recorded in
 # the file like a met one and makes the target fail.
