@@ -64,7 +64,8 @@ The noise figure is an estimate from .noise with the switches held, as the desig
 `make crossings` ran each block's shortest bench at the crossings of the ranges (slow and cold with
 typical passives, fast and hot at 1.35 V, slow transistors with low passives, fast with high
 passives) and met every row there (`results/crossings.txt`). `make compression` puts the input
-1 dB compression point of each corner in `results/compression.txt`.
+1 dB compression point of each corner in `results/compression.txt`. The datasheet,
+`doc/datasheet.rst`, gives every figure with its source and run, and the plots drawn from `results/`.
 
 ## Use
 
@@ -86,7 +87,12 @@ figures, are in `signoff/pending`, which CI prints.
 |---|---|
 | `make layout` | draws the core with `layout/core.py` into `build/gds/petfold_core.gds`, with the klayout module of `$PYTHON_EXE` |
 | `make picture` | redraws `doc/core_layout.png` from that GDS |
-| `make compression` | sweeps the RF level through the gain bench at tt, ss_cold and fs_cold into `results/compression.txt` |
+| `make compression` | sweeps the RF level through the gain bench at tt, ss_cold, ff_hot and fs_cold into `results/compression.txt` |
+| `make offset-seeds` | runs the offset bench over 300 mismatch seeds at tt into `results/offset_seeds.txt` |
+| `make model-sweep` | sweeps the level of two tones through the model at tt into `results/model_twotone_sweep.txt` |
+| `make twotone-spectrum` | writes the two-tone IF spectrum at tt of the transistors and of the model into `results/twotone_spectrum_tt.txt` |
+| `make record` | copies the table of the last `signoff run signoff/petfold.toml` into `results/signoff_values.csv` and `results/signoff_table.md` |
+| `make plots` | redraws the plots of the datasheet with `doc/plots.py` from `results/` |
 | `make crossings` | runs op, startup, modes and gain at the crossings of the ranges (`benches/crossings.toml`) into `results/crossings.txt` |
 
 ## Layout of the repository
@@ -98,7 +104,7 @@ figures, are in `signoff/pending`, which CI prints.
 | `layout/` | the klayout.db script that draws the core, and the script that draws its picture |
 | `signoff/` | `petfold.toml`, the locked limits it includes, `core.toml` for the drawn core, and the pending list |
 | `tests/` | tests of the measurement scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review table, the core layout picture and one note for each design failure |
+| `doc/` | the datasheet, its plots and `plots.py` that draws them, design notes, the design review table, the core layout picture and one note for each design failure |
 | `results/` | recorded sweeps, each with the command that wrote it |
 
 The references of the technique are "Low-voltage folded-switching mixer with current-reuse in
