@@ -1,0 +1,498 @@
+Petfold datasheet
+=================
+
+Petfold is a 2.5 GHz double-balanced down-conversion mixer for the low-IF receiver of a radio
+microcontroller. It is built on SKY130 and runs from a 1.35 to 1.65 V rail. The mixer uses folded
+switching with current reuse. A complementary inverter transconductor (M1 to M4) shares its bias
+current with a folded NMOS switching quad, so the quad carries only the difference In - Ip and its
+res_high_po loads drop little DC, while the signal current is set by the sum of both
+transconductances. An RF input at 2.51 GHz and an LO at 2.5 GHz give a 10 MHz IF, which leaves
+through DC-coupled source followers. The IP contains its own bias generators and LO buffer and
+needs only the supply, the LO, the static EN and PD pins and an external input match.
+
+Block diagram
+-------------
+
+::
+
+                RFP  RFN        external series coils (Q of 8) to the 50 ohm source halves
+                 |    |
+   VBN, VBP --> petfold_gm      M1, M2 nfet_01v8_lvt, M3, M4 pfet_01v8,
+                 |V1P |V1N      MIM coupling and shunt, 20 kohm gate bias
+   LOP, LON --> petfold_lobuf --> LOGP, LOGN --> petfold_quad    M5 to M8 nfet_01v8_lvt,
+                (CMOS on VDD, AC-coupled gate lines                |OUTP |OUTN   res_high_po loads
+                 biased at Vlodc from a switch replica)          petfold_ifbuf --> IFP, IFN
+   petfold_biasn --> VBN        constant-gm generator with start-up  (1 pF input filter,
+   petfold_biasp --> VBP        constant-gm generator with start-up   nfet_01v8_lvt followers)
+   EN, PD (static) --> every block
+
+   petfold_core = petfold_gm + petfold_quad, the drawn block
+
+The LO buffer drives each quad gate line through a MIM capacitor, and the lines are biased from
+Vlodc, a level made by a scaled replica of the switches. The lines therefore cross near Vlodc at
+any supply, which holds the switch-source node V1 between 0.2 and 0.6 V without common-mode
+feedback. The design notes (``doc/design_notes.rst``) give the sizing and the reasons behind it.
+
+Pins
+----
+
+========= ========= ============================================= ==================================================
+Pin       Direction Level or signal                               Function
+========= ========= ============================================= ==================================================
+VDD       supply    1.35 to 1.65 V                                supply of every block
+VSS       supply    0 V                                           ground, substrate
+RFP, RFN  input     2.51 GHz, differential, AC-coupled on chip    RF input, 0.8 pF of shunt MIM on each pin
+LOP, LON  input     2.5 GHz, 600 mV peak differential,            LO input into the LO buffer
+                    AC-coupled on chip
+IFP, IFN  output    10 MHz differential, DC-coupled               IF output from nfet_01v8_lvt source followers
+EN        input     static CMOS, VDD or VSS                       high for normal operation, low for standby
+PD        input     static CMOS, VDD or VSS                       high for power-down, overrides EN
+========= ========= ============================================= ==================================================
+
+Every testbench drives EN and PD through 1 kohm, and both RF and LO pins sit at the DC level of
+their sources (0 V). Another DC level on the RF or LO pins has not been simulated.
+
+Modes
+-----
+
+==== ==== =============================================================================
+PD   EN   State
+==== ==== =============================================================================
+low  high normal operation
+low  low  standby: the generators run, VBN is at VSS and VBP at VDD, LO and IF buffers off
+high any  power-down: every branch is cut
+==== ==== =============================================================================
+
+EN and PD are decoded by static CMOS gates inside each block, and there is no logic. Releasing PD
+restarts both generators and the Vlodc replica through their start-up circuits, as a supply ramp
+does. In standby and power-down the IF outputs are not driven by the followers' sinks, so their
+level is not a valid IF signal.
+
+Operating conditions
+--------------------
+
+The figures in this datasheet hold under the conditions below, which are those of every
+testbench.
+
+=================== ========================================================================
+Condition           Value
+=================== ========================================================================
+supply              1.35 to 1.65 V, 1.5 V typical
+temperature         -25 to 70 C, 27 C typical
+RF                  2.51 GHz, from two 50 ohm halves in antiphase (100 ohm differential),
+                    each through a series coil of 3.6 nH with a Q of 8 at 2.51 GHz
+RF level            -40 dBm available for the gain, two tones of -25 dBm for the IIP3
+LO                  2.5 GHz, 600 mV peak differential at the pins from two 50 ohm halves,
+                    and 3 dB weaker (425 mV peak) for the row on the weak LO
+IF                  10 MHz, and 5 to 20 MHz in the two-tone runs
+IF load             1 kohm between IFP and IFN, 2 pF from each of them to VSS
+=================== ========================================================================
+
+Power is the available power of the differential source, and gain is the differential IF
+amplitude over the available differential RF amplitude, which is half the differential EMF. The
+coil belongs to the testbench and never to the IP. The IF path is DC-coupled, and no run has
+measured the response below 5 MHz.
+
+The corners combine process, supply, temperature and passives as follows:
+
+=========== ======= ======= ============ =========
+Corner      Process Supply  Temperature  Passives
+=========== ======= ======= ============ =========
+tt          tt      1.5 V   27 C         typical
+ss_cold     ss      1.35 V  -25 C        high
+ff_hot      ff      1.65 V  70 C         low
+fs_cold     fs      1.65 V  -25 C        typical
+sf_hot      sf      1.35 V  70 C         typical
+=========== ======= ======= ============ =========
+
+The rows on V1 and on start-up also run every process corner at -25 and 70 C and at 1.35 and
+1.65 V. In this kit the skewed corners move thresholds only, and the fs files raise the NMOS
+threshold while they lower the PMOS threshold magnitude, the opposite of their label.
+
+Sources and runs
+----------------
+
+Every figure names the run that made it and its source. The sources are these:
+
+- **extracted layout**: ``petfold_core`` (transconductor, quad and loads) simulated from its drawn
+  and extracted layout, capacitance only.
+- **extracted core**: the whole circuit with the core from its extracted layout and the LO buffer,
+  the generators and the IF buffer on their schematics, with estimated wire loads between the
+  blocks. Junction areas and perimeters are on every device.
+- **schematic**: every block on its schematic.
+- **model**: the real-number SystemVerilog model (see below).
+
+The runs are these:
+
+===================== ======================================================================== ==================================
+Run                   Command                                                                  Record
+===================== ======================================================================== ==================================
+petfold run           ``signoff run signoff/petfold.toml``                                     ``results/signoff_values.csv``,
+                                                                                               ``results/signoff_table.md``
+core run              ``signoff run signoff/core.toml``                                        the core's figures in the design
+                                                                                               notes
+make compression      the gain bench at RF levels from -40 to -5 dBm at tt, ss_cold, ff_hot    ``results/compression.txt``
+                      and fs_cold
+make offset-seeds     the offset bench over 300 mismatch seeds at tt                           ``results/offset_seeds.txt``
+make model-sweep      the model's record driver with two tones from -40 to -5 dBm at tt        ``results/model_twotone_sweep.txt``
+make twotone-spectrum the twotone bench at tt and the model with the same tones                ``results/twotone_spectrum_tt.txt``
+===================== ======================================================================== ==================================
+
+The sign-off tool calls the state of every row of the petfold run "met on the schematic", and its
+``values.csv`` writes "schematic" in the netlist column, because not every block is drawn. The
+core in that run is nevertheless simulated from its extracted layout. ``make record`` copies the
+last table of a petfold run into ``results/`` with a first line that names the command and the
+time of the run. The table recorded today is from the petfold run of 2026-12-24 00:09 UTC, whose
+circuit and testbench inputs are those of this release.
+
+Performance
+-----------
+
+Typical is tt at 1.5 V and 27 C. Worst is the least favourable figure over the five corners, and
+for V1 and start-up over every process corner across the temperature and supply box. Rows on 30
+seeds are mismatch samples at tt with fixed seeds 1 to 30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 10 16 11 15 8
+
+   * - Figure
+     - Limit
+     - Typical
+     - Worst
+     - Source
+     - Run and bench
+     - State
+   * - conversion gain
+     - at least 9 dB at tt, 5 dB at every corner
+     - 12.32 dB
+     - 11.12 dB (sf_hot)
+     - extracted core
+     - petfold run, gain
+     - met
+   * - gain with the LO 3 dB weaker
+     - at least 5 dB
+     - 12.29 dB
+     - 11.06 dB (sf_hot)
+     - extracted core
+     - petfold run, gain
+     - met
+   * - input 1 dB compression point
+     - none
+     - -12.57 dBm
+     - -13.54 dBm (ss_cold)
+     - extracted core
+     - make compression
+     - measured
+   * - IIP3, two tones on transistors
+     - at least -8 dBm
+     - -2.66 dBm
+     - -3.97 dBm (ss_cold)
+     - extracted core
+     - petfold run, twotone
+     - met
+   * - IIP3, two tones on the model
+     - at least -8 dBm
+     - not yet measured
+     - not yet measured
+     - model
+     - petfold run, model
+     - pending
+   * - model gain against transistor gain
+     - within 1 dB at every corner
+     - not yet measured
+     - not yet measured
+     - model and extracted core
+     - petfold run, model
+     - pending
+   * - IF offset sigma, 30 seeds
+     - at most 15 mV
+     - 2.61 mV
+     -
+     - extracted core
+     - petfold run, offset
+     - met
+   * - IF offset sigma, 300 seeds
+     - none (the limit is on 30 seeds)
+     - 2.39 mV
+     - 5.91 mV (seed 277)
+     - extracted core
+     - make offset-seeds
+     - measured
+   * - IF offset without mismatch
+     - within 5 mV of zero
+     - 0.13 mV
+     - 0.17 mV (ff_hot)
+     - extracted core
+     - petfold run, offset
+     - met
+   * - V1, average with the LO running
+     - 0.2 to 0.6 V over the box
+     - 0.415 V
+     - 0.323 to 0.510 V
+     - extracted core
+     - petfold run, op
+     - met
+   * - V1, lowest at the LO crossings
+     - at least 0.2 V
+     - 0.337 V
+     - 0.253 V (sf_hot)
+     - extracted core
+     - petfold run, op
+     - met
+   * - switch drain headroom
+     - at least 0.27 V at 1.35 V
+     -
+     - 0.573 V (ss_cold)
+     - extracted core
+     - petfold run, op
+     - met
+   * - supply current, LO running
+     - at most 7 mA at tt
+     - 6.61 mA
+     -
+     - extracted core
+     - petfold run, op
+     - met
+   * - standby current (EN low)
+     - at most 0.6 mA at tt
+     - 0.486 mA
+     -
+     - extracted core
+     - petfold run, modes
+     - met
+   * - power-down current (PD high)
+     - at most 2 uA at tt, 10 uA at every corner
+     - 0.014 uA
+     - 0.52 uA (ff_hot)
+     - extracted core
+     - petfold run, modes
+     - met
+   * - start-up, Vrfdcn generator
+     - at most 5 us
+     -
+     - 0.43 us (ss_cold, -25 C, 1.35 V)
+     - extracted core
+     - petfold run, startup
+     - met
+   * - start-up, Vrfdcp generator
+     - at most 5 us
+     -
+     - 0.20 us (ss_cold, 70 C, 1.65 V)
+     - extracted core
+     - petfold run, startup
+     - met
+   * - start-up, Vlodc replica
+     - at most 5 us
+     -
+     - 0.48 us (ss_cold, -25 C, 1.35 V)
+     - extracted core
+     - petfold run, startup
+     - met
+   * - In - Ip per side, 30 seeds
+     - at least 0.5 mA
+     -
+     - 0.95 mA
+     - extracted core
+     - petfold run, offset
+     - met
+   * - V1 over 30 seeds
+     - 0.2 to 0.6 V
+     -
+     - 0.359 to 0.445 V
+     - extracted core
+     - petfold run, offset
+     - met
+   * - DSB noise figure, an estimate from .noise (stretch)
+     - at most 14 dB
+     - 6.4 dB
+     - 7.7 dB (ss_cold)
+     - extracted core
+     - petfold run, noise
+     - met
+   * - LO leakage at the RF port, 30 seeds (stretch)
+     - at most -45 dBm
+     -
+     - -65.1 dBm
+     - extracted core
+     - petfold run, offset
+     - met
+   * - DRC and LVS of the core
+     - zero errors, a match
+     -
+     -
+     - extracted layout
+     - core run
+     - met
+   * - V1 of the core alone
+     - 0.2 to 0.6 V
+     - 0.462 V
+     - 0.433 to 0.528 V
+     - extracted layout
+     - core run, core
+     - met
+   * - C(V1) of the core alone
+     - at most 300 fF
+     - 67.8 fF
+     - 79.2 fF (ss_cold)
+     - extracted layout
+     - core run, core
+     - met
+
+Over the 300 seeds of ``make offset-seeds`` the IF offset has a mean of 0.23 mV and a sigma of
+2.39 mV, and its first 30 seeds give exactly the 2.61 mV of the petfold run. The same run keeps
+In - Ip at 0.92 mA or more on each side, V1 between 0.359 and 0.459 V, and the LO leakage at
+-62.8 dBm or less.
+
+The compression sweep covers tt, ss_cold, ff_hot and fs_cold, not sf_hot. The 1 dB point is
+interpolated between RF levels 3 dB apart, and it is -12.28 dBm at ff_hot and -13.14 dBm at
+fs_cold. The core run holds only tt, ss_cold and ff_hot. The noise figure is an estimate from .noise with
+the switches held at the two levels of the running LO, because ngspice has no periodic noise
+analysis. It omits the noise folded down from the LO harmonics and reads low. The stretch rows
+gate nothing. ``make crossings`` ran the op, startup, modes and gain benches at the crossings of
+the ranges that the five corners leave out, and every row held there (``results/crossings.txt``).
+
+Open items
+----------
+
+Two rows of the specification are not measured yet, because the real-number model and its
+testbench are not part of this release:
+
+- **IIP3 on the model**, at least -8 dBm at every corner. The figure is to come from a two-tone run
+  of the model with parameters fitted to transistor runs at the same corner. The transistor
+  two-tone run gives -3.97 dBm at worst (ss_cold, extracted core) as a guide, but it is not the
+  model figure that the row judges.
+- **Model gain against transistor gain**, within 1 dB at every corner. No figure exists yet.
+
+Both rows stand in ``signoff/pending`` and fail the petfold run until the model bench exists.
+The plots of the model's IIP3, its gain and its two-tone spectrum below wait for the same runs.
+
+Two budgets of the design plan are not met and are not rows of the specification. The
+generators' current mismatch has a sigma of 5.6% for In and 7.9% for Ip against a budget of 3%,
+and the IF buffer draws 1.41 mA against a budget of 1.0 mA. The design notes give both figures and
+their reasons. The limits on In - Ip over 30 seeds and on the total supply current are met.
+
+Plots
+-----
+
+.. image:: gain_compression.png
+
+Conversion gain against the available RF power at tt, ss_cold and ff_hot, from
+``results/compression.txt`` (make compression, extracted core).
+
+.. image:: corners.png
+
+Conversion gain and two-tone IIP3 at each corner against their limits, from
+``results/signoff_values.csv`` (petfold run, extracted core). The model's figures are added once
+``results/model.txt`` exists.
+
+.. image:: twotone_spectrum.png
+
+Differential IF spectrum at tt with two tones of -25 dBm, the model against the transistors, from
+``results/twotone_spectrum_tt.txt`` (make twotone-spectrum).
+
+.. image:: offset_histogram.png
+
+IF offset over 300 mismatch seeds at tt, from ``results/offset_seeds.txt`` (make offset-seeds,
+extracted core).
+
+.. image:: core_layout.png
+
+The drawn core, 93.7 um by 77.8 um, drawn by ``make picture`` from the layout that
+``layout/core.py`` writes. The design notes describe its arrangement.
+
+``make plots`` redraws the first four plots with ``doc/plots.py`` from the files in
+``results/``. The script stops with a message on a missing or garbled file instead of drawing an
+empty plot.
+
+Model
+-----
+
+The real-number SystemVerilog model ``petfold`` (``model/petfold.sv``) stands in for the IP in
+the chip's simulations and in records too long for transistors. ``doc/model.rst`` is its full
+description, and this section gives it in brief.
+
+======== ========= =======================================================
+Port     Type      Meaning
+======== ========= =======================================================
+vdd, vss real in   supply and ground (V)
+rfp, rfn real in   available RF voltage of each pin (V), half the source EMF
+lop, lon real in   LO pins (V), only the sign of lop - lon is used
+en, pd   logic in  static enable and power-down, as on the IP
+ifp, ifn real out  IF outputs (V)
+idd      real out  supply current (A)
+======== ========= =======================================================
+
+The model holds one corner at a time, read at time zero from a parameter file of ``name value``
+lines in SI units. The files ``model/params/CORNER.txt``, one for each of the five corners, are
+written by ``make model-params`` from short transistor runs of the model bench at that corner.
+The module parameter ``PARAMS`` (``model/params/tt.txt`` by default) or the plusarg
+``+petfold_params=FILE`` names the file, and a missing, repeated, unknown or malformed entry stops
+the simulation.
+
+=========== ====== ===============================================================
+Parameter   Unit   Meaning
+=========== ====== ===============================================================
+corner      text   corner the figures were taken at
+vdd         V      supply the figures were taken at
+a1          V/V    conversion gain, available differential RF to differential IF
+a3          1/V^2  cubic coefficient on the converted RF (negative is compressive)
+ulim        V      limit of the converted RF
+offset      V      differential IF offset
+vcm         V      IF common mode in normal operation
+v_standby   V      level of both IF outputs with EN low
+v_pd        V      level of both IF outputs with PD high
+idd_run     A      supply current in normal operation
+idd_standby A      supply current with EN low
+idd_pd      A      supply current with PD high
+=========== ====== ===============================================================
+
+In normal operation, with x = rfp - rfn and s the sign of lop - lon, the model computes
+
+- u = LPF{(pi/2) x s}, the converted RF, where LPF is a second-order Butterworth low-pass at
+  500 MHz that is flat within 0.001 dB to 50 MHz,
+- ul = u clamped to plus and minus ulim,
+- y = a1 ul + a3 ul^3,
+- ifp = vss + vcm + (y + offset)/2 and ifn = vss + vcm - (y + offset)/2, with idd = idd_run.
+
+For two small tones the cubic gives an IIP3 of sqrt(4/3 |a1/a3|) in available volts, and a tone
+of amplitude A has an available power of A^2/(2 x 100 ohm). With EN low both outputs sit at
+v_standby and idd is idd_standby, and with PD high they sit at v_pd and idd is idd_pd. An unknown
+EN or PD reads as power-down with a warning, and a supply below half the file's vdd gives outputs
+at vss and no current. Start-up is not modelled. The model has no noise, no LO leakage and no
+dependence on the LO level or on the supply within the powered range.
+
+The record driver ``petfold_drive`` (``model/drive.sv``) feeds the model one or two RF tones and
+the LO from the sources of the testbenches and writes ``time ifp ifn emfp emfn`` rows, which
+``benches/spectrum.py`` and ``benches/intermod.py`` read as they read ngspice records. In Icarus
+Verilog:
+
+.. code-block:: sh
+
+   iverilog -g2012 -o build/model/petfold_drive.vvp model/petfold.sv model/drive.sv
+   vvp -n build/model/petfold_drive.vvp +params=model/params/tt.txt \
+       +record=build/model/twotone.txt +tones=2 +prf_dbm=-25 +stop_ns=300
+   python3 benches/intermod.py --file build/model/twotone.txt
+
+In Verilator the same driver is built with
+``verilator --binary --timing --top-module petfold_drive model/petfold.sv model/drive.sv`` and
+takes the same plusargs. ``make model-test`` runs the model's self-checking testbench
+(``model/tb_petfold.sv``) in both simulators.
+
+Regenerating the figures
+------------------------
+
+====================================== ==========================================================
+Command                                Effect
+====================================== ==========================================================
+``make layout``                        writes the core's GDS, needed by every run below
+``signoff run signoff/petfold.toml``   the petfold run, after which ``make record`` copies its table
+``make compression``                   ``results/compression.txt``, about 40 CPU-minutes
+``make offset-seeds``                  ``results/offset_seeds.txt``, about 60 CPU-minutes
+``make model-sweep``                   ``results/model_twotone_sweep.txt``, seconds
+``make twotone-spectrum``              ``results/twotone_spectrum_tt.txt``, about 2 CPU-minutes
+``make plots``                         the four plots in ``doc/``
+====================================== ==========================================================
+
+The sweeps use three simulator processes at a time (``JOBS``), and every seed is fixed, so a
+repeated run gives the same figures.
