@@ -65,8 +65,7 @@ high any  power-down: every branch is cut
 
 EN and PD are decoded by static CMOS gates inside each block, and there is no logic. Releasing PD
 restarts both generators and the Vlodc replica through their start-up circuits, as a supply ramp
-does. In standby and power-down the IF outputs are not driven by the followers' sinks, so their
-level is not a valid IF signal.
+does. In standby and power-down the followers' sinks are off, and the IF outputs carry no signal.
 
 Operating conditions
 --------------------
@@ -346,10 +345,11 @@ In - Ip at 0.92 mA or more on each side, V1 between 0.359 and 0.459 V, and the L
 
 The compression sweep covers tt, ss_cold, ff_hot and fs_cold, not sf_hot. The 1 dB point is
 interpolated between RF levels 3 dB apart, and it is -12.28 dBm at ff_hot and -13.14 dBm at
-fs_cold. The core run holds only tt, ss_cold and ff_hot. The noise figure is an estimate from .noise with
-the switches held at the two levels of the running LO, because ngspice has no periodic noise
-analysis. It omits the noise folded down from the LO harmonics and reads low. The stretch rows
-gate nothing. ``make crossings`` ran the op, startup, modes and gain benches at the crossings of
+fs_cold. The core run holds only tt, ss_cold and ff_hot.
+
+The noise figure is an estimate from .noise with the switches held at the two levels of the
+running LO, because ngspice has no periodic noise analysis. It omits the noise folded down from
+the LO harmonics and reads low. The stretch rows gate nothing. ``make crossings`` ran the op, startup, modes and gain benches at the crossings of
 the ranges that the five corners leave out, and every row held there (``results/crossings.txt``).
 
 Open items
@@ -455,7 +455,7 @@ In normal operation, with x = rfp - rfn and s the sign of lop - lon, the model c
 - y = a1 ul + a3 ul^3,
 - ifp = vss + vcm + (y + offset)/2 and ifn = vss + vcm - (y + offset)/2, with idd = idd_run.
 
-For two small tones the cubic gives an IIP3 of sqrt(4/3 |a1/a3|) in available volts, and a tone
+For two small tones the cubic gives an IIP3 of sqrt(4/3 abs(a1/a3)) in available volts, and a tone
 of amplitude A has an available power of A^2/(2 x 100 ohm). With EN low both outputs sit at
 v_standby and idd is idd_standby, and with PD high they sit at v_pd and idd is idd_pd. An unknown
 EN or PD reads as power-down with a warning, and a supply below half the file's vdd gives outputs
