@@ -11,8 +11,13 @@ COMPRESSION_CORNERS := tt ss_cold ff_hot fs_cold
 SEEDS := 300
 CROSSINGS := ss_cold_typres,ff_hot_lowvdd,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := op startup modes gain
+MODEL_CORNERS := tt,ss_cold,ff_hot,fs_cold,sf_hot
+MODEL_FIGURES := a1_v_per_v a3_per_v2 ulim_v iip3_fit_dbm iip3_dbm transistor_short_iip3_dbm model_gain_db transistor_gain_db gain_err_db fit_rms_db bench_s
+MODEL_RUNS := build/model-params
+# each corner's model bench runs four simulations at once
+MODEL_JOBS ?= 1
 
-.PHONY: results test unit signoff compression crossings offset-seeds model-sweep twotone-spectrum record plots layout picture
+.PHONY: results test unit signoff compression crossings offset-seeds model-sweep twotone-spectrum record plots layout picture model-test model-params
 
 # signoff sim exits non-zero when a row misses, so every bench is run and the status comes last
 results:
@@ -20,7 +25,7 @@ results:
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || status=1; done; \
 	exit $$status
 
-test: layout unit signoff
+test: layout unit model-test signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -82,23 +87,23 @@ offset-seeds:
 # the model's record driver in icarus, two tones at each level of SWEEP_LEVELS at tt. a level
 # whose run or measurement fails is recorded with its message and makes the target fail.
 MODEL_SOURCES := model/petfold.sv model/drive.sv
-MODEL_RUN := build/model
+MODEL_BUILD := build/model
 MODEL_PARAMS := model/params/tt.txt
 SWEEP_LEVELS := -40 -35 -30 -25 -20 -15 -10 -5
 TWOTONE := +tones=2 +stop_ns=300
 
-$(MODEL_RUN)/drive: $(MODEL_SOURCES)
-	@mkdir -p $(MODEL_RUN)
-	iverilog -g2012 -s petfold_drive -o $@ $(MODEL_SOURCES)
+$(MODEL_BUILD)/petfold_drive.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
 
-model-sweep: $(MODEL_RUN)/drive
-	@echo "# written by make model-sweep: vvp $(MODEL_RUN)/drive +params=$(MODEL_PARAMS) $(TWOTONE) +prf_dbm=LEVEL, then benches/intermod.py, on the model" > results/model_twotone_sweep.txt
+model-sweep: $(MODEL_BUILD)/petfold_drive.vvp
+	@echo "# written by make model-sweep: vvp $(MODEL_BUILD)/petfold_drive.vvp +params=$(MODEL_PARAMS) $(TWOTONE) +prf_dbm=LEVEL, then benches/intermod.py, on the model" > results/model_twotone_sweep.txt
 	@echo "prf_dbm if_mv im3_low_dbc im3_high_dbc iip3_dbm" >> results/model_twotone_sweep.txt
 	@status=0; \
 	for level in $(SWEEP_LEVELS); do \
-	  record=$(MODEL_RUN)/twotone_$$level.txt; \
-	  if ! vvp -n $(MODEL_RUN)/drive +params=$(MODEL_PARAMS) $(TWOTONE) +prf_dbm=$$level +record=$$record > $(MODEL_RUN)/twotone_$$level.log 2>&1; then \
-	    echo "# $$level dBm: the model run failed: $$(tail -n 1 $(MODEL_RUN)/twotone_$$level.log)" >> results/model_twotone_sweep.txt; status=1; continue; \
+	  record=$(MODEL_BUILD)/twotone_$$level.txt; \
+	  if ! vvp -n $(MODEL_BUILD)/petfold_drive.vvp +params=$(MODEL_PARAMS) $(TWOTONE) +prf_dbm=$$level +record=$$record > $(MODEL_BUILD)/twotone_$$level.log 2>&1; then \
+	    echo "# $$level dBm: the model run failed: $$(tail -n 1 $(MODEL_BUILD)/twotone_$$level.log)" >> results/model_twotone_sweep.txt; status=1; continue; \
 	  fi; \
 	  if ! figures=$$($(PYTHON) benches/intermod.py --file $$record 2>&1); then \
 	    echo "# $$level dBm: $$figures" >> results/model_twotone_sweep.txt; status=1; continue; \
@@ -116,12 +121,12 @@ model-sweep: $(MODEL_RUN)/drive
 # multiple of 5 MHz up to 50 MHz. a missed row of the bench still leaves its record.
 SPECTRUM_RUN := build/twotone_spectrum
 
-twotone-spectrum: $(MODEL_RUN)/drive
+twotone-spectrum: $(MODEL_BUILD)/petfold_drive.vvp
 	@mkdir -p $(SPECTRUM_RUN)
-	@echo "# written by make twotone-spectrum: signoff sim $(CONFIG) twotone --corner tt (extracted core, other blocks schematic) and vvp $(MODEL_RUN)/drive +params=$(MODEL_PARAMS) $(TWOTONE) +prf_dbm=-25 (model), then benches/ifspectrum.py, peak amplitude of IFP - IFN" > results/twotone_spectrum_tt.txt
+	@echo "# written by make twotone-spectrum: signoff sim $(CONFIG) twotone --corner tt (extracted core, other blocks schematic) and vvp $(MODEL_BUILD)/petfold_drive.vvp +params=$(MODEL_PARAMS) $(TWOTONE) +prf_dbm=-25 (model), then benches/ifspectrum.py, peak amplitude of IFP - IFN" > results/twotone_spectrum_tt.txt
 	@$(SIGNOFF) sim $(CONFIG) twotone --corner tt -j 1 --out $(SPECTRUM_RUN)/sim > $(SPECTRUM_RUN)/sim.log || true
 	@status=0; \
-	vvp -n $(MODEL_RUN)/drive +params=$(MODEL_PARAMS) $(TWOTONE) +prf_dbm=-25 +record=$(SPECTRUM_RUN)/model.txt > $(SPECTRUM_RUN)/model.log 2>&1 \
+	vvp -n $(MODEL_BUILD)/petfold_drive.vvp +params=$(MODEL_PARAMS) $(TWOTONE) +prf_dbm=-25 +record=$(SPECTRUM_RUN)/model.txt > $(SPECTRUM_RUN)/model.log 2>&1 \
 	  || { echo "# the model run failed: $$(tail -n 1 $(SPECTRUM_RUN)/model.log)" >> results/twotone_spectrum_tt.txt; status=1; }; \
 	$(PYTHON) benches/ifspectrum.py transistor=$(SPECTRUM_RUN)/sim/spec/twotone/tt/twotone.txt model=$(SPECTRUM_RUN)/model.txt \
 	  >> results/twotone_spectrum_tt.txt 2>&1 || status=1; \
@@ -153,5 +158,83 @@ crossings:
 	for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench 2>&1 | tee -a results/crossings.txt; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	exit $$status
+
+MODEL_PASS := $(sort $(wildcard tests/cases/model_pass_*.txt model/params/*.txt))
+MODEL_FAIL := $(sort $(wildcard tests/cases/model_fail_*.txt))
+VERILATOR_FLAGS := --binary --timing -Wall -j 1
+
+# the testbench in both simulators on every parameter file meant to pass, then every broken file,
+# which must stop the model with the words on its "# expect:" line. the driver's record is read
+# back once in each simulator.
+model-test:
+	@for tool in iverilog vvp verilator; do \
+	  command -v $$tool > /dev/null || { echo "make model-test: $$tool is missing" >&2; exit 1; }; \
+	done
+	@mkdir -p $(MODEL_BUILD)/log
+	iverilog -g2012 -o $(MODEL_BUILD)/tb_petfold.vvp model/petfold.sv model/tb_petfold.sv
+	iverilog -g2012 -o $(MODEL_BUILD)/petfold_drive.vvp model/petfold.sv model/drive.sv
+	verilator $(VERILATOR_FLAGS) --top-module tb_petfold -Mdir $(MODEL_BUILD)/verilator_tb -o tb_petfold \
+	  model/petfold.sv model/tb_petfold.sv > $(MODEL_BUILD)/log/verilator_tb.log
+	verilator $(VERILATOR_FLAGS) --top-module petfold_drive -Mdir $(MODEL_BUILD)/verilator_drive -o petfold_drive \
+	  model/petfold.sv model/drive.sv > $(MODEL_BUILD)/log/verilator_drive.log
+	@status=0; \
+	icarus_tb="vvp -n $(MODEL_BUILD)/tb_petfold.vvp"; verilator_tb=$(MODEL_BUILD)/verilator_tb/tb_petfold; \
+	icarus_drive="vvp -n $(MODEL_BUILD)/petfold_drive.vvp"; verilator_drive=$(MODEL_BUILD)/verilator_drive/petfold_drive; \
+	for params in $(MODEL_PASS); do \
+	  for sim in icarus verilator; do \
+	    log=$(MODEL_BUILD)/log/$$sim.$$(echo $$params | tr / _); run=$${sim}_tb; \
+	    if $${!run} +petfold_params=$$params > $$log 2>&1 && grep -q '^tb_petfold: PASS' $$log; then \
+	      echo "$$sim $$params: pass"; \
+	    else \
+	      echo "$$sim $$params: FAIL, see $$log"; grep -m 20 -e FAIL -e atal $$log; status=1; \
+	    fi; \
+	  done; \
+	done; \
+	for params in $(MODEL_FAIL) $(MODEL_BUILD)/absent.txt; do \
+	  expect=$$(sed -n 's/^# expect: //p' $$params 2> /dev/null); \
+	  [ -e $$params ] || expect="cannot open parameter file"; \
+	  if [ -z "$$expect" ]; then echo "$$params has no '# expect:' line"; status=1; continue; fi; \
+	  for sim in icarus verilator; do \
+	    log=$(MODEL_BUILD)/log/$$sim.$$(echo $$params | tr / _); run=$${sim}_tb; \
+	    if ( $${!run} +petfold_params=$$params > $$log 2>&1 ) 2> /dev/null; then \
+	      echo "$$sim $$params: ran to the end, must stop"; status=1; \
+	    elif grep -qF "$$expect" $$log; then \
+	      echo "$$sim $$params: stopped as it must ($$expect)"; \
+	    else \
+	      echo "$$sim $$params: stopped without \"$$expect\", see $$log"; status=1; \
+	    fi; \
+	  done; \
+	done; \
+	for sim in icarus verilator; do \
+	  record=$(MODEL_BUILD)/$$sim.gain.txt; run=$${sim}_drive; rm -f $$record; \
+	  if $${!run} +params=tests/cases/model_pass_typical.txt +record=$$record > $(MODEL_BUILD)/log/$$sim.drive.log 2>&1 \
+	    && figures=$$($(PYTHON) benches/spectrum.py gain --file $$record); then \
+	    echo "$$sim driver record, -40 dBm:" $$figures; \
+	  else \
+	    echo "$$sim driver record: FAIL, see $(MODEL_BUILD)/log/$$sim.drive.log"; status=1; \
+	  fi; \
+	done; \
+	exit $$status
+
+# the model bench at every corner, then each corner's parameter file into model/params and the
+# figures into results/model.txt. a missed row still leaves the files and makes the target fail.
+model-params:
+	@mkdir -p model/params
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) --out $(MODEL_RUNS) || status=1; \
+	echo "# written by make model-params: $(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS), on transistors (extracted core, other blocks schematic) and the model in Icarus; generated, do not edit" > results/model.txt; \
+	echo "corner $(MODEL_FIGURES)" >> results/model.txt; \
+	for corner in $(subst $(comma), ,$(MODEL_CORNERS)); do \
+	  run=$(MODEL_RUNS)/spec/model/$$corner; \
+	  cp $$run/params.txt model/params/$$corner.txt || exit 1; \
+	  row=$$corner; \
+	  for figure in $(MODEL_FIGURES); do \
+	    value=$$(sed -n "s/^$$figure = //p" $$run/command.log); \
+	    [ -n "$$value" ] || { echo "make model-params: $$run/command.log gives no $$figure" >&2; exit 1; }; \
+	    row="$$row $$value"; \
+	  done; \
+	  echo "$$row" | tee -a results/model.txt; \
 	done; \
 	exit $$status
