@@ -203,7 +203,7 @@ def plot_compression():
     curves = read_compression()
     plot = figure("Drawn by doc/plots.py from results/compression.txt (make compression): "
                   "gain bench, extracted core, other blocks schematic.")
-    axes = plot.add_axes([0.1, 0.17, 0.86, 0.73])
+    axes = plot.add_axes([0.12, 0.19, 0.84, 0.71])
     for corner in COMPRESSION_CORNERS:
         points, p1db = curves[corner]
         label = corner if p1db is None else f"{corner}, P1dB {p1db:.1f} dBm"
@@ -255,9 +255,9 @@ def plot_corners():
 
 def plot_spectrum():
     rows = read_spectrum()
-    plot = figure("Drawn by doc/plots.py from results/twotone_spectrum_tt.txt (make twotone-spectrum): "
-                  "tt, two tones of -25 dBm at 2.51 and 2.515 GHz.")
-    axes = plot.add_axes([0.1, 0.17, 0.86, 0.73])
+    plot = figure("Drawn by doc/plots.py from results/twotone_spectrum_tt.txt (make twotone-spectrum).\n"
+                  f"Two tones of -25 dBm at 2.51 and 2.515 GHz at tt; a missing bar lies below {FLOOR_DBV} dBV.")
+    axes = plot.add_axes([0.12, 0.19, 0.84, 0.71])
     frequencies = [row[0] for row in rows]
     for offset, column, label in ((-0.8, 1, "transistors (extracted core)"), (0.8, 2, "model")):
         heights = [max(row[column], FLOOR_DBV) for row in rows]
@@ -278,7 +278,7 @@ def plot_offset():
     offsets, summary = read_seeds()
     plot = figure("Drawn by doc/plots.py from results/offset_seeds.txt (make offset-seeds): "
                   "offset bench at tt, extracted core, other blocks schematic.")
-    axes = plot.add_axes([0.1, 0.17, 0.86, 0.73])
+    axes = plot.add_axes([0.12, 0.19, 0.84, 0.71])
     axes.hist(offsets, bins=30, color="tab:blue", edgecolor="white")
     axes.set_xlabel("differential IF offset, mV")
     axes.set_ylabel("seeds")
