@@ -49,7 +49,9 @@ EN        input     static CMOS, VDD or VSS                       high for norma
 PD        input     static CMOS, VDD or VSS                       high for power-down, overrides EN
 ========= ========= ============================================= ==================================================
 
-Every testbench drives EN and PD through 1 kohm, and both RF and LO pins sit at the DC level of
+The IF common mode is 0.47 V at tt and lies between 0.33 V (ss_cold) and 0.66 V (ff_hot) over the
+corners. These levels are from the model-params run (``model/params/CORNER.txt``, extracted core,
+no mismatch). Every testbench drives EN and PD through 1 kohm, and both RF and LO pins sit at the DC level of
 their sources (0 V). Another DC level on the RF or LO pins has not been simulated.
 
 Modes
@@ -133,6 +135,8 @@ core run              ``signoff run signoff/core.toml``                         
 make compression      the gain bench at RF levels from -40 to -5 dBm at tt, ss_cold, ff_hot    ``results/compression.txt``
                       and fs_cold
 make offset-seeds     the offset bench over 300 mismatch seeds at tt                           ``results/offset_seeds.txt``
+model-params run      ``make model-params``, the model bench at the five corners, one after    ``results/model.txt``,
+                      the other                                                                ``model/params/CORNER.txt``
 make model-sweep      the model's record driver with two tones from -40 to -5 dBm at tt        ``results/model_twotone_sweep.txt``
 make twotone-spectrum the twotone bench at tt and the model with the same tones                ``results/twotone_spectrum_tt.txt``
 ===================== ======================================================================== ==================================
@@ -141,8 +145,9 @@ The sign-off tool calls the state of every row of the petfold run "met on the sc
 ``values.csv`` writes "schematic" in the netlist column, because not every block is drawn. The
 core in that run is nevertheless simulated from its extracted layout. ``make record`` copies the
 last table of a petfold run into ``results/`` with a first line that names the command and the
-time of the run. The table recorded today is from the petfold run of 2026-12-24 00:09 UTC, whose
-circuit and testbench inputs are those of this release.
+time of the run. The table recorded today is from the petfold run of 2026-12-24 00:09 UTC. Its cells, testbench
+decks and layout script are the present ones, except a comment in ``cells/petfold_quad.spice``
+that changed after the run.
 
 Performance
 -----------
@@ -192,18 +197,18 @@ seeds are mismatch samples at tt with fixed seeds 1 to 30.
      - met
    * - IIP3, two tones on the model
      - at least -8 dBm
-     - not yet measured
-     - not yet measured
+     - -2.73 dBm
+     - -3.93 dBm (ss_cold)
      - model
-     - petfold run, model
-     - pending
+     - model-params run, model
+     - met, listed as pending
    * - model gain against transistor gain
      - within 1 dB at every corner
-     - not yet measured
-     - not yet measured
-     - model and extracted core
-     - petfold run, model
-     - pending
+     - 0.017 dB
+     - 0.017 dB (tt)
+     - model against extracted core
+     - model-params run, model
+     - met, listed as pending
    * - IF offset sigma, 30 seeds
      - at most 15 mV
      - 2.61 mV
@@ -355,17 +360,19 @@ the ranges that the five corners leave out, and every row held there (``results/
 Open items
 ----------
 
-Two rows of the specification are not measured yet, because the real-number model and its
-testbench are not part of this release:
+The two rows on the model, iip3 and model_gain, are met in the model-params run but have not yet
+been judged in a petfold run. The recorded petfold run of 2026-12-24 00:09 UTC predates the model
+bench and reports both rows as not measured, and ``signoff/pending`` still lists both with the
+reason that the model is not built. Their figures here come from ``results/model.txt``:
 
-- **IIP3 on the model**, at least -8 dBm at every corner. The figure is to come from a two-tone run
-  of the model with parameters fitted to transistor runs at the same corner. The transistor
-  two-tone run gives -3.97 dBm at worst (ss_cold, extracted core) as a guide, but it is not the
-  model figure that the row judges.
-- **Model gain against transistor gain**, within 1 dB at every corner. No figure exists yet.
+- **IIP3 on the model**, at least -8 dBm at every corner. The model in Icarus, with the parameters
+  fitted at each corner, gives -2.73 dBm at tt and -3.93 dBm at worst (ss_cold). The transistor
+  two-tone run gives -2.66 and -3.97 dBm at the same corners.
+- **Model gain against transistor gain**, within 1 dB at every corner. The largest difference is
+  0.017 dB (tt), against the model bench's own run of the gain bench on the extracted core.
 
-Both rows stand in ``signoff/pending`` and fail the petfold run until the model bench exists.
-The plots of the model's IIP3, its gain and its two-tone spectrum below wait for the same runs.
+The next petfold run will judge both rows with the ``model`` bench, after which ``make record``
+updates ``results/signoff_values.csv`` and the row states above can be read from it.
 
 Two budgets of the design plan are not met and are not rows of the specification. The
 generators' current mismatch has a sigma of 5.6% for In and 7.9% for Ip against a budget of 3%,
@@ -382,14 +389,19 @@ Conversion gain against the available RF power at tt, ss_cold and ff_hot, from
 
 .. image:: corners.png
 
-Conversion gain and two-tone IIP3 at each corner against their limits, from
-``results/signoff_values.csv`` (petfold run, extracted core). The model's figures are added once
-``results/model.txt`` exists.
+Conversion gain and two-tone IIP3 at each corner against their limits. The transistor figures are
+from ``results/signoff_values.csv`` (petfold run, extracted core) and the model's from
+``results/model.txt`` (model-params run).
 
 .. image:: twotone_spectrum.png
 
 Differential IF spectrum at tt with two tones of -25 dBm, the model against the transistors, from
-``results/twotone_spectrum_tt.txt`` (make twotone-spectrum).
+``results/twotone_spectrum_tt.txt`` (make twotone-spectrum). The tones at 10 and 15 MHz agree
+within 0.02 dB and the IM3 products at 5 and 20 MHz within 0.5 dB. The model applies its cubic to
+the converted IF, so it also puts the sum products (35 and 40 MHz) and the third harmonics (30 and
+45 MHz) at the IF, about 6 and 7 dB above those of the transistors. It has no fifth-order term, and
+the transistors' lines at 25 and 50 MHz, at -92 and -105 dBV, are missing from it. A user of the
+model should not read it beyond the tones and their IM3 products.
 
 .. image:: offset_histogram.png
 
@@ -474,6 +486,26 @@ Verilog:
        +record=build/model/twotone.txt +tones=2 +prf_dbm=-25 +stop_ns=300
    python3 benches/intermod.py --file build/model/twotone.txt
 
+``make model-sweep`` ran the driver at tt over the level of two tones (``results/model_twotone_sweep.txt``):
+
+======== ========= ============== ============== =========
+Level    IF tone   IM3 low        IM3 high       IIP3
+======== ========= ============== ============== =========
+-40 dBm  18.5 mV   -74.7 dBc      -74.7 dBc      -2.65 dBm
+-35 dBm  32.9 mV   -64.7 dBc      -64.7 dBc      -2.66 dBm
+-30 dBm  58.2 mV   -54.7 dBc      -54.7 dBc      -2.67 dBm
+-25 dBm  102.3 mV  -44.5 dBc      -44.5 dBc      -2.73 dBm
+-20 dBm  174.9 mV  -34.2 dBc      -34.2 dBc      -2.90 dBm
+-15 dBm  271.7 mV  -23.0 dBc      -23.0 dBc      -3.48 dBm
+-10 dBm  330.7 mV  -14.1 dBc      -14.1 dBc      -2.96 dBm
+-5 dBm   358.7 mV  -9.8 dBc       -10.7 dBc      -0.08 dBm
+======== ========= ============== ============== =========
+
+The IF tone is the mean amplitude of the two tones. Up to -20 dBm the products grow 3:1 with the
+level and the intercept stays within 0.25 dB of its small-signal value. At -15 dBm the peak of the
+two tones (0.159 V) nears ulim (0.165 V at tt, the turning point of the cubic), and above it the
+clamp acts, so the intercept computed at -15 dBm and above is no longer an IIP3.
+
 In Verilator the same driver is built with
 ``verilator --binary --timing --top-module petfold_drive model/petfold.sv model/drive.sv`` and
 takes the same plusargs. ``make model-test`` runs the model's self-checking testbench
@@ -487,12 +519,14 @@ Command                                Effect
 ====================================== ==========================================================
 ``make layout``                        writes the core's GDS, needed by every run below
 ``signoff run signoff/petfold.toml``   the petfold run, after which ``make record`` copies its table
-``make compression``                   ``results/compression.txt``, about 40 CPU-minutes
-``make offset-seeds``                  ``results/offset_seeds.txt``, about 60 CPU-minutes
-``make model-sweep``                   ``results/model_twotone_sweep.txt``, seconds
-``make twotone-spectrum``              ``results/twotone_spectrum_tt.txt``, about 2 CPU-minutes
+``make compression``                   ``results/compression.txt``, 39 CPU-minutes
+``make offset-seeds``                  ``results/offset_seeds.txt``, 55 CPU-minutes
+``make model-params``                  ``model/params/`` and ``results/model.txt``, 30 CPU-minutes
+``make model-sweep``                   ``results/model_twotone_sweep.txt``, 13 s
+``make twotone-spectrum``              ``results/twotone_spectrum_tt.txt``, 1.5 CPU-minutes
 ``make plots``                         the four plots in ``doc/``
 ====================================== ==========================================================
 
-The sweeps use three simulator processes at a time (``JOBS``), and every seed is fixed, so a
-repeated run gives the same figures.
+``make compression`` and ``make offset-seeds`` run three simulator processes at a time
+(``JOBS``). The model's targets read ``model/params/tt.txt``, which ``make model-params`` writes.
+Every seed is fixed, and a repeated run gives the same figures.
