@@ -145,9 +145,8 @@ The sign-off tool calls the state of every row of the petfold run "met on the sc
 ``values.csv`` writes "schematic" in the netlist column, because not every block is drawn. The
 core in that run is nevertheless simulated from its extracted layout. ``make record`` copies the
 last table of a petfold run into ``results/`` with a first line that names the command and the
-time of the run. The table recorded today is from the petfold run of 2026-12-24 00:09 UTC. Its cells, testbench
-decks and layout script are the present ones, except a comment in ``cells/petfold_quad.spice``
-that changed after the run.
+time of the run. The table recorded today is from the petfold run of 2026-12-24 03:00 UTC, made
+with the present cells, testbench decks, model and layout script.
 
 Performance
 -----------
@@ -200,15 +199,15 @@ seeds are mismatch samples at tt with fixed seeds 1 to 30.
      - -2.73 dBm
      - -3.93 dBm (ss_cold)
      - model
-     - model-params run, model
-     - met, listed as pending
+     - petfold run, model
+     - met
    * - model gain against transistor gain
      - within 1 dB at every corner
      - 0.017 dB
      - 0.017 dB (tt)
      - model against extracted core
-     - model-params run, model
-     - met, listed as pending
+     - petfold run, model
+     - met
    * - IF offset sigma, 30 seeds
      - at most 15 mV
      - 2.61 mV
@@ -360,19 +359,11 @@ the ranges that the five corners leave out, and every row held there (``results/
 Open items
 ----------
 
-The two rows on the model, iip3 and model_gain, are met in the model-params run but have not yet
-been judged in a petfold run. The recorded petfold run of 2026-12-24 00:09 UTC predates the model
-bench and reports both rows as not measured, and ``signoff/pending`` still lists both with the
-reason that the model is not built. Their figures here come from ``results/model.txt``:
-
-- **IIP3 on the model**, at least -8 dBm at every corner. The model in Icarus, with the parameters
-  fitted at each corner, gives -2.73 dBm at tt and -3.93 dBm at worst (ss_cold). The transistor
-  two-tone run gives -2.66 and -3.97 dBm at the same corners.
-- **Model gain against transistor gain**, within 1 dB at every corner. The largest difference is
-  0.017 dB (tt), against the model bench's own run of the gain bench on the extracted core.
-
-The next petfold run will judge both rows with the ``model`` bench, after which ``make record``
-updates ``results/signoff_values.csv`` and the row states above can be read from it.
+Every row of the specification is met in the petfold run of 2026-12-24 03:00 UTC, and
+``signoff/pending`` lists no open item. The model rows there give the same figures as the
+model-params run: an IIP3 of -2.73 dBm at tt and -3.93 dBm at worst (ss_cold), against -2.66 and
+-3.97 dBm from the transistor two-tone at the same corners, and a largest gain difference of
+0.017 dB (tt).
 
 Two budgets of the design plan are not met and are not rows of the specification. The
 generators' current mismatch has a sigma of 5.6% for In and 7.9% for Ip against a budget of 3%,

@@ -29,8 +29,9 @@ locked limits.
      - With In - Ip of 0.3 mA the IF clips near -28 dBm and IIP3 lands near -20 dBm.
      - serious
      - In - Ip near 1.0 mA and a load drop near 0.45 V, with the gain held near 11 dB.
-     - row iip3 (model, not built); project row iip3_transistor on the ``twotone`` bench
-     - transistor row met, model row pending
+     - row iip3 on the ``model`` bench; project row iip3_transistor on the ``twotone`` bench;
+       planted fault ifbuf_sink_per_finger
+     - met on the model and on the extracted core
    * - R3
      - Small generator devices give a current sigma of 11 to 19%, and the lever In/(In - Ip) starves
        some quads.
@@ -126,8 +127,10 @@ locked limits.
      - The IM3 was made in the IF followers, which detected the envelope of the quad's LO-frequency
        ripple and nearly cut off at ss_cold. A 1 pF filter at each quad output, followers at
        0.6 mA and loads of 299 ohm fixed it (``doc/failures/im3-follower-envelope.rst``).
-     - project row iip3_transistor on the ``twotone`` bench at every corner
-     - met on the extracted core
+     - project row iip3_transistor on the ``twotone`` bench at every corner; row iip3 on the
+       ``model`` bench, whose cubic is fitted to a short transistor two-tone; planted fault
+       ifbuf_sink_per_finger, which brings the follower IM3 back
+     - met on the extracted core and on the model
    * - F4
      - The gain margin at ss_cold was 1.7 dB on the schematic, before extraction.
      - serious

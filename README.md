@@ -32,10 +32,10 @@ schematics with estimated wire loads between the blocks; its table calls that st
 schematic" because not every block is drawn. "core run" is `signoff run signoff/core.toml`, the
 drawn core alone. The typical corner is tt, 1.5 V, 27 C. The worst case is over the five corners,
 and for v1 and the start-up rows over every process corner at -25/70 C and 1.35/1.65 V. The two
-model rows come from "model-params run", `make model-params`, which runs the model bench of
-`signoff/petfold.toml` at the five corners: the model in Icarus, with parameters fitted to
-transistor runs of the same corner (extracted core, other blocks schematic). The petfold run has
-not been repeated since the model bench was added.
+model rows come from the `model` bench of the petfold run: the model in Icarus, with parameters
+fitted to transistor runs of the same corner (extracted core, other blocks schematic).
+`make model-params` runs the same bench at the five corners and keeps the fitted parameters in
+`model/params/`; it gives exactly the same model figures.
 
 | figure | limit | tt | worst | run and bench | source | state |
 |---|---|---|---|---|---|---|
@@ -51,8 +51,8 @@ not been repeated since the model bench was added.
 | start-up, P generator | at most 5 us | | 0.20 us (ss_cold, 70 C, 1.65 V) | petfold run, startup | extracted core | met |
 | start-up, Vlodc replica | at most 5 us | | 0.48 us (ss_cold, -25 C, 1.35 V) | petfold run, startup | extracted core | met |
 | IIP3, two tones on transistors | at least -8 dBm | -2.66 dBm | -3.97 dBm (ss_cold) | petfold run, twotone | extracted core | met |
-| IIP3 on the model | at least -8 dBm | -2.73 dBm | -3.93 dBm (ss_cold) | model-params run, model | model | met |
-| model against transistor gain | within 1 dB | 0.017 dB | 0.017 dB (tt) | model-params run, model | model against extracted core | met |
+| IIP3 on the model | at least -8 dBm | -2.73 dBm | -3.93 dBm (ss_cold) | petfold run, model | model | met |
+| model against transistor gain | within 1 dB | 0.017 dB | 0.017 dB (tt) | petfold run, model | model against extracted core | met |
 | In - Ip per side, 30 seeds | at least 0.5 mA | | 0.95 mA | petfold run, offset | extracted core | met |
 | V1 over 30 seeds | 0.2 to 0.6 V | | 0.359 to 0.445 V | petfold run, offset | extracted core | met |
 | standby current (EN low) | at most 0.6 mA at tt | 0.486 mA | | petfold run, modes | extracted core | met |

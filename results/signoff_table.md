@@ -1,4 +1,4 @@
-<!-- copied by make record from build/signoff/petfold/spec, written by signoff run signoff/petfold.toml at 2026-12-24 00:09 UTC -->
+<!-- copied by make record from build/signoff/petfold/spec, written by signoff run signoff/petfold.toml at 2026-12-24 03:00 UTC -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | voltage conversion gain, 50 ohm source to differential IF into 1 kohm diff and 2 pF each side, RF 2.51 GHz, LO 2.5 GHz, IF 10 MHz | at least 9 | 12.321 | dB | tt | 12.321 | 12.321 | met on the schematic |
@@ -8,8 +8,8 @@
 | supply current of the whole circuit with the LO running, averaged over a settled transient | at most 7 | 6.614 | mA | tt | 6.614 | 6.614 | met on the schematic |
 | Vrfdcn generator: from the end of a 10 us supply ramp, and again from PD falling, until its output stays within 2% of its settled value | at most 5 | 0.43472 | us | ss_cold temp=-25 vdd=1.35 | 0 | 0.43472 | met on the schematic |
 | Vrfdcp generator: from the end of a 10 us supply ramp, and again from PD falling, until its output stays within 2% of its settled value | at most 5 | 0.19534 | us | ss_cold temp=70 vdd=1.65 | 0 | 0.19534 | met on the schematic |
-| input IIP3 from a two-tone run of the real-number model, parameterised from transistor runs at the same corner | at least -8 |  | dBm |  |  |  | not measured |
-| \|model conversion gain - transistor conversion gain\| at the same corner | at most 1 |  | dB |  |  |  | not measured |
+| input IIP3 from a two-tone run of the real-number model, parameterised from transistor runs at the same corner | at least -8 | -3.9296 | dBm | ss_cold | -3.9296 | -2.2184 | met on the schematic |
+| \|model conversion gain - transistor conversion gain\| at the same corner | at most 1 | 0.017186 | dB | tt | 0.00055019 | 0.017186 | met on the schematic |
 | double-sideband noise figure, an estimate from .noise and labelled as such | at most 14 | 7.6888 | dB | ss_cold | 5.547 | 7.6888 | met on the schematic (stretch) |
 | LO power at the RF port, into the RF source, under mismatch | at most -45 | -65.142 | dBm | tt sample 9 | -77.428 | -65.142 | met on the schematic (stretch) |
 | In - Ip of each side with the LO running, every one of 30 fixed-seed mismatch samples at least half its typical 1.0 mA | at least 0.5 | 0.94754 | mA | tt sample 28 | 0.94754 | 1.5341 | met on the schematic |
