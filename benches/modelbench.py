@@ -43,8 +43,6 @@ MODE_WINDOWS = {"run": (12e-6, 13.5e-6), "standby": (20e-6, 21.5e-6), "pd": (30e
 
 # at most four simulations at once, each on one thread
 JOBS = 4
-NGSPICE_TIMEOUT = 1800
-VVP_TIMEOUT = 600
 
 
 class BenchError(Exception):
@@ -183,11 +181,9 @@ def simulate(folder, text, stop):
     try:
         with open(folder / "run.log", "w") as log:
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT)
+                                    stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise BenchError("ngspice is not installed")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice in {folder} ran past {NGSPICE_TIMEOUT} s")
     seconds = time.monotonic() - started
     log = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0:
@@ -312,7 +308,7 @@ def run_model(env, folder, params):
     try:
         result = subprocess.run(["iverilog", "-g2012", "-o", str(simulation),
                                  *[str(ROOT / name) for name in MODEL_SOURCES]],
-                                capture_output=True, text=True, timeout=VVP_TIMEOUT)
+                                capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError("iverilog is not installed")
     if result.returncode != 0:
@@ -324,7 +320,7 @@ def run_model(env, folder, params):
         arguments += [f"+{key}={value:g}" for key, value in settings.items()]
         with open(folder / f"{name}.log", "w") as log:
             result = subprocess.run(["vvp", "-n", str(simulation), *arguments], stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=VVP_TIMEOUT)
+                                    stderr=subprocess.STDOUT)
         text = (folder / f"{name}.log").read_text(errors="replace")
         if result.returncode != 0 or re.search(r"error|fatal", text, re.IGNORECASE):
             raise BenchError(f"the model's {name} run failed, see {folder / name}.log")

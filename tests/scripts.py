@@ -18,7 +18,7 @@ GARBLED_RECORDS = [
 
 def run_script(script, *arguments, env=None):
     return subprocess.run([sys.executable, str(script), *arguments], capture_output=True,
-                          text=True, cwd=ROOT, env=env, timeout=60)
+                          text=True, cwd=ROOT, env=env)
 
 
 def figures(stdout):

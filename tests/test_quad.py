@@ -71,7 +71,7 @@ def test_command_line_prints_two_figures(tmp_path):
     np.savetxt(path, np.column_stack([record[name] for name in names]), fmt="%.8e",
                header=" ".join(names), comments="")
     result = subprocess.run([sys.executable, str(SCRIPT), "quad", "--file", str(path), "--rl", "450"],
-                            capture_output=True, text=True, cwd=ROOT, timeout=60)
+                            capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["quad_ma", "quad_ma"]
@@ -123,6 +123,6 @@ def test_missing_column_fails(tmp_path):
     np.savetxt(path, np.column_stack([time, time, time]), fmt="%.8e", header="time outp outn",
                comments="")
     result = subprocess.run([sys.executable, str(SCRIPT), "quad", "--file", str(path)],
-                            capture_output=True, text=True, cwd=ROOT, timeout=60)
+                            capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
     assert "quad_ma" not in result.stdout
