@@ -84,7 +84,9 @@ The tests that CI runs (the core layout, the measurement tests, the model testbe
 specification at every corner, and DRC, LVS and extraction of the drawn core. Its last line
 decides. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`, and `SIGNOFF FAIL` fails the run. The open items, with their measured
-figures, are in `signoff/pending`, which CI prints.
+figures, are in `signoff/pending`, which CI prints. It lists none in this release, and
+`signoff run --release` of `signoff/petfold.toml` and of `signoff/core.toml` both end with
+`SIGNOFF PASS` (2026-12-24).
 
 | target | what it does |
 |---|---|
