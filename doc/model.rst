@@ -78,9 +78,8 @@ internal step is chosen.
 
 A sampled LO converts slightly less than a square wave. At the driver's 5 ps step (80 samples an
 LO period) the conversion is 0.004 dB low. A sample that falls exactly on a zero crossing carries
-a rounding residue of random sign, which would flip s at random, so the driver and the testbench
-set LO samples under 1e-9 of the peak to zero. A simulation that drives the model with a sampled
-sine must do the same.
+a rounding residue of random sign, so the model reads an LO difference under 1 uV as zero
+(s = 0). Any sampled LO can drive the model as it is.
 
 Modes
 -----

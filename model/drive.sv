@@ -80,10 +80,6 @@ module petfold_drive;
       rfp = emfp / 2.0;
       rfn = -emfp / 2.0;
       lop = 0.3 * loamp * $sin(2.0 * PI * flo * time_s);
-
-      // a sample at an exact zero crossing keeps a rounding residue of either sign, which grows
-      // with the phase and would flip the model's lo sign at random, so it is set to zero
-      if (lop < 1e-9 * 0.3 * loamp && lop > -1e-9 * 0.3 * loamp) lop = 0.0;
       lon = -lop;
 
       // the outputs are read half a step later, once the model has taken the new inputs. both

@@ -171,9 +171,14 @@ module petfold #(parameter string PARAMS = "model/params/tt.txt") (
                                - (SIGMA * converted_slope + OMEGA * OMEGA * error) / SIGMA * sine);
   endtask
 
+  // a sampled lo that lands exactly on a zero crossing keeps a rounding residue of either sign,
+  // which grows with the phase, so a difference under 1 uV is read as the crossing itself. a
+  // 600 mV lo at 2.5 GHz spends under 1e-16 s inside that band.
+  localparam real LO_CROSSING = 1e-6;
+
   function automatic real lo_sign();
-    if (lop > lon) return 1.0;
-    if (lop < lon) return -1.0;
+    if (lop - lon > LO_CROSSING) return 1.0;
+    if (lop - lon < -LO_CROSSING) return -1.0;
     return 0.0;
   endfunction
 

@@ -170,8 +170,6 @@ module tb_petfold;
     rfp = emf / 2.0;
     rfn = -emf / 2.0;
     lop = LO_PEAK * $sin(2.0 * PI * FLO * time_s);
-    // a sample at an exact crossing keeps a rounding residue of either sign, so it is set to zero
-    if (lop < 1e-9 * LO_PEAK && lop > -1e-9 * LO_PEAK) lop = 0.0;
     lon = -lop;
     /* verilator lint_off ZERODLY */
     // both delays are at least half a step, never zero

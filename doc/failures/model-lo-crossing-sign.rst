@@ -12,6 +12,10 @@ still let Icarus and Verilator differ after 260 ns, because the residue grows wi
 reached that threshold there. The two IM3 products then differed by 0.1 dB between the
 simulators.
 
-Fix: the record driver and the testbench set an LO sample to zero when it is under 1e-9 of the LO
-peak, far below the smallest genuine sample at any usable step. Both simulators now give an IIP3
-of -2.69 dBm with equal IM3 products (-44.61 dBc).
+Fix: the model reads an LO difference under 1 uV as a crossing (s = 0). The residue stays many
+orders below that over any usable record, and a 600 mV LO at 2.5 GHz spends under 1e-16 s inside the
+band. An earlier fix zeroed such samples in the record driver and the testbench, which left every
+other user of the model to repeat it, so it was moved into the model, and the driver and testbench
+now feed it the plain sampled sine. With the band taken out of a scratch copy of the model, the
+testbench fails its offset and IM3 checks (IM3 1.44 dB off at the typical case). Both simulators
+give an IIP3 of -2.69 dBm with equal IM3 products (-44.61 dBc).
