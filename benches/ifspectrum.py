@@ -2,9 +2,7 @@ import argparse
 import math
 import sys
 
-import numpy as np
-
-from intermod import COLUMNS, STEPS_PER_PERIOD, WINDOW
+from intermod import COLUMNS, WINDOW, check_steps
 from spectrum import MeasurementError, last_window, read_record, tone_amplitude
 
 # a line this far down is leakage of the projection on any record, so it is printed at the floor
@@ -23,11 +21,10 @@ def line_amplitudes(path, lines, frf1, frf2, flo, window):
     t0, t1 = last_window(time, window, (frf1, frf2, flo, *lines))
 
     # the finer step limit of the intermod script, because the lo feedthrough can exceed the lines
-    largest = np.max(np.diff(time)[time[1:] > t0])
-    limit = 1 / (STEPS_PER_PERIOD * max(frf1, frf2, flo))
-    if largest > limit * (1 + 1e-9):
-        raise MeasurementError(
-            f"{path}: the largest time step in the window is {largest:g} s, more than {limit:g} s")
+    try:
+        check_steps(time, t0, (frf1, frf2, flo))
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}")
 
     output = record["ifp"] - record["ifn"]
     return [tone_amplitude(time, output, frequency, t0, t1) for frequency in lines]

@@ -42,16 +42,20 @@ def intermod_frequencies(frf1, frf2, flo):
     return tones, products
 
 
-def measure_intermod(record, frf1, frf2, flo, window, rsource):
-    tones, products = intermod_frequencies(frf1, frf2, flo)
-    time = record["time"]
-    frequencies = (frf1, frf2, flo) + tones + products
-    t0, t1 = last_window(time, window, frequencies)
+def check_steps(time, t0, frequencies):
     largest = np.max(np.diff(time)[time[1:] > t0])
     limit = 1 / (STEPS_PER_PERIOD * max(frequencies))
     if largest > limit * (1 + 1e-9):
         raise MeasurementError(
             f"the largest time step in the window is {largest:g} s, more than {limit:g} s")
+
+
+def measure_intermod(record, frf1, frf2, flo, window, rsource):
+    tones, products = intermod_frequencies(frf1, frf2, flo)
+    time = record["time"]
+    frequencies = (frf1, frf2, flo) + tones + products
+    t0, t1 = last_window(time, window, frequencies)
+    check_steps(time, t0, frequencies)
 
     # input tones
     emf = record["emfp"] - record["emfn"]

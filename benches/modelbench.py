@@ -1,5 +1,4 @@
 import concurrent.futures
-import math
 import os
 import pathlib
 import re
@@ -38,7 +37,8 @@ MODEL_TWOTONE = {"tones": 2, "prf_dbm": -25, "frf1": 2.51e9, "frf2": 2.515e9, "s
                  "stop_ns": 300, "step_ps": 5}
 MODEL_GAIN = {"tones": 1, "prf_dbm": -40, "frf1": FRF, "start_ns": 99, "stop_ns": 200, "step_ps": 5}
 
-# modes: windows of benches/modes.sp, normal operation, then EN low, then PD high
+# windows of benches/modes.sp on the stimulus of benches/modes.inc: normal operation, then EN
+# low, then PD high
 MODE_WINDOWS = {"run": (12e-6, 13.5e-6), "standby": (20e-6, 21.5e-6), "pd": (30e-6, 31.5e-6)}
 
 # at most four simulations at once, each on one thread
@@ -155,9 +155,7 @@ def modes_deck(env):
         ".include benches/match.inc",
         ".include benches/lo.inc",
         ".include benches/harness.inc",
-        "vdd vdd 0 pwl(0 0 10u {vdd})",
-        "ven envolt 0 pwl(0 0 10u {vdd} 14u {vdd} 14.01u 0)",
-        "vpd pdvolt 0 pwl(0 0 22u 0 22.01u {vdd})",
+        ".include benches/modes.inc",
         ".control",
         "set num_threads=1",
         "save i(vdd) v(ifp) v(ifn)",
@@ -362,7 +360,7 @@ def main():
 
     try:
         twotone, model_gain = run_model(env, folder / "model", params)
-    except (BenchError, spectrum.MeasurementError, subprocess.TimeoutExpired) as error:
+    except (BenchError, spectrum.MeasurementError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1
 

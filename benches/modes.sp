@@ -4,10 +4,7 @@
 .include benches/lo.inc
 .include benches/harness.inc
 
-* ramped supply, then EN low for standby and PD high for power-down
-vdd vdd 0 pwl(0 0 10u {vdd})
-ven envolt 0 pwl(0 0 10u {vdd} 14u {vdd} 14.01u 0)
-vpd pdvolt 0 pwl(0 0 22u 0 22.01u {vdd})
+.include benches/modes.inc
 
 .control
 set num_threads=1
