@@ -10,11 +10,12 @@ STEPS_PER_PERIOD = 8
 
 COLUMNS = {
     "gain": ("ifp", "ifn", "emfp", "emfn"),
+    "flatness": ("ifp", "ifn", "emfp", "emfn"),
     "offset": ("ifp", "ifn", "lkp", "lkn"),
     "quad": ("outp", "outn", "logp", "logn", "supply"),
 }
 
-WINDOWS = {"gain": 100e-9, "offset": 10e-9, "quad": 10e-9}
+WINDOWS = {"gain": 100e-9, "flatness": 500e-9, "offset": 10e-9, "quad": 10e-9}
 MIN_PHASES = 3
 # a differential gate swing below this cannot switch the quad
 MIN_SWING = 0.1
@@ -142,17 +143,29 @@ def tone_amplitude(t, v, f, t0, t1):
     return abs(tone_phasor(t, v, f, t0, t1))
 
 
-def measure_gain(record, fif, frf, flo, window):
+def tone_gain(record, fif, frf, t0, t1):
     time = record["time"]
-    t0, t1 = last_window(time, window, (fif, frf, flo))
     if_amplitude = tone_amplitude(time, record["ifp"] - record["ifn"], fif, t0, t1)
     available = tone_amplitude(time, record["emfp"] - record["emfn"], frf, t0, t1) / 2
     if if_amplitude <= 0 or available <= 0:
         raise MeasurementError("the IF or the RF amplitude is zero, so the gain is undefined")
-    return {
-        "gain_db": 20 * math.log10(if_amplitude / available),
-        "if_mv": if_amplitude * 1e3,
-    }
+    return 20 * math.log10(if_amplitude / available), if_amplitude
+
+
+def measure_gain(record, fif, frf, flo, window):
+    t0, t1 = last_window(record["time"], window, (fif, frf, flo))
+    gain, if_amplitude = tone_gain(record, fif, frf, t0, t1)
+    return {"gain_db": gain, "if_mv": if_amplitude * 1e3}
+
+
+def measure_flatness(record, fif, frf, fif2, frf2, flo, window):
+    # two rf tones in one record: the gain at fif against the gain at the reference fif2
+    if fif == fif2 or frf == frf2:
+        raise MeasurementError("the two tones must differ in both rf and if")
+    t0, t1 = last_window(record["time"], window, (fif, frf, fif2, frf2, flo))
+    gain, _ = tone_gain(record, fif, frf, t0, t1)
+    reference, _ = tone_gain(record, fif2, frf2, t0, t1)
+    return {"gain_db": gain, "gain_ref_db": reference, "flatness_db": abs(gain - reference)}
 
 
 def measure_offset(record, flo, window, rsource):
@@ -229,6 +242,8 @@ def parse_arguments(argv):
     parser.add_argument("--file", help="record to read, default $SIGNOFF_DIR/MODE.txt")
     parser.add_argument("--fif", type=float, default=10e6, help="IF in Hz")
     parser.add_argument("--frf", type=float, default=2.51e9, help="RF in Hz")
+    parser.add_argument("--fif2", type=float, default=10e6, help="reference IF of flatness in Hz")
+    parser.add_argument("--frf2", type=float, default=2.51e9, help="reference RF of flatness in Hz")
     parser.add_argument("--flo", type=float, default=2.5e9, help="LO in Hz")
     parser.add_argument("--window", type=float, help="window at the end of the record in s")
     parser.add_argument("--rsource", type=float, default=50.0, help="RF source resistor in ohm")
@@ -246,11 +261,15 @@ def main(argv=None):
     window = arguments.window if arguments.window is not None else WINDOWS[arguments.mode]
 
     try:
-        if min(arguments.fif, arguments.frf, arguments.flo, arguments.rsource, arguments.rl) <= 0:
+        if min(arguments.fif, arguments.frf, arguments.fif2, arguments.frf2, arguments.flo,
+               arguments.rsource, arguments.rl) <= 0:
             raise MeasurementError("frequencies and resistors must be positive")
         record = read_record(path, COLUMNS[arguments.mode])
         if arguments.mode == "gain":
             figures = measure_gain(record, arguments.fif, arguments.frf, arguments.flo, window).items()
+        elif arguments.mode == "flatness":
+            figures = measure_flatness(record, arguments.fif, arguments.frf, arguments.fif2, arguments.frf2,
+                                       arguments.flo, window).items()
         elif arguments.mode == "offset":
             figures = measure_offset(record, arguments.flo, window, arguments.rsource).items()
         else:

@@ -178,6 +178,62 @@ def test_lo_leakage_follows_source_resistor(offset_grid):
     assert values["lo_leak_dbm"] == pytest.approx(-63.0103 + 3.0103, abs=0.05)
 
 
+def flatness_columns(time, low_amplitude, reference_amplitude):
+    # 2 MHz and 10 MHz IF tones from rf tones at 2.502 and 2.51 GHz, with lo feedthrough
+    low = low_amplitude * np.cos(2 * np.pi * 2e6 * time + 0.8)
+    reference = reference_amplitude * np.cos(2 * np.pi * FIF * time - 1.2)
+    feedthrough = 40e-3 * np.cos(2 * np.pi * FLO * time + 1.1)
+    emf = EMF * (np.sin(2 * np.pi * 2.502e9 * time) + np.sin(2 * np.pi * FRF * time + 0.5))
+    return {
+        "ifp": 1.05 + (low + reference + feedthrough) / 2,
+        "ifn": 1.05 - (low + reference + feedthrough) / 2,
+        "emfp": emf,
+        "emfn": -emf,
+    }
+
+
+@pytest.fixture(scope="module")
+def flatness_grid():
+    return uneven_grid(520e-9, seed=13, smallest=5e-12, largest=40e-12)
+
+
+FLATNESS = ("--fif", "2e6", "--frf", "2.502e9", "--fif2", "10e6", "--frf2", "2.51e9")
+
+
+@pytest.mark.parametrize("low, reference", [(10e-3, 10e-3), (5e-3, 10e-3), (10e-3, 5e-3)])
+def test_flatness_known_answer(tmp_path, flatness_grid, low, reference):
+    path = write_record(tmp_path / "flatness.txt", flatness_grid, flatness_columns(flatness_grid, low, reference))
+    result = run("flatness", "--file", str(path), *FLATNESS)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["gain_db"] == pytest.approx(20 * math.log10(low / EMF), abs=0.05)
+    assert values["gain_ref_db"] == pytest.approx(20 * math.log10(reference / EMF), abs=0.05)
+    assert values["flatness_db"] == pytest.approx(abs(20 * math.log10(low / reference)), abs=0.05)
+
+
+def test_flatness_of_equal_tones_fails(tmp_path, flatness_grid):
+    path = write_record(tmp_path / "flatness.txt", flatness_grid, flatness_columns(flatness_grid, 1e-2, 1e-2))
+    result = run("flatness", "--file", str(path), "--fif", "10e6", "--frf", "2.51e9")
+    assert result.returncode != 0
+    assert "must differ" in result.stderr
+
+
+def test_flatness_short_record_fails(tmp_path, gain_grid):
+    path = write_record(tmp_path / "flatness.txt", gain_grid, flatness_columns(gain_grid, 1e-2, 1e-2))
+    result = run("flatness", "--file", str(path), *FLATNESS)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "shorter than" in result.stderr
+
+
+@pytest.mark.parametrize("name, reason", GARBLED_RECORDS)
+def test_flatness_garbled_files_fail(name, reason):
+    result = run("flatness", "--file", str(CASES / name), *FLATNESS)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert reason in result.stderr
+
+
 @pytest.mark.parametrize("name, reason", GARBLED_RECORDS)
 def test_garbled_files_fail(name, reason):
     result = run("gain", "--file", str(CASES / name))
