@@ -17,15 +17,22 @@ MODEL_RUNS := build/model-params
 # each corner's model bench runs four simulations at once
 MODEL_JOBS ?= 1
 
-.PHONY: results test unit signoff compression crossings offset-seeds model-sweep twotone-spectrum record plots layout picture model-test model-params
+.PHONY: setup results test unit signoff compression crossings offset-seeds model-sweep twotone-spectrum record plots layout picture model-test model-params
 
 # signoff sim exits non-zero when a row misses, so every bench is run and the status comes last
-results:
+results: setup layout
 	@status=0; \
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || status=1; done; \
 	exit $$status
 
-test: layout unit model-test signoff
+test: setup layout unit model-test signoff
+
+# the python packages that the measurement scripts and tests import, installed by pip when any is
+# missing. requirements.txt names each package by its module name.
+setup:
+	@$(PYTHON) -c "import $$(paste -sd, requirements.txt)" 2> /dev/null \
+	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt \
+	  || { echo "make setup: the packages of requirements.txt ($$(paste -sd ' ' requirements.txt)) are missing from $(PYTHON) and pip could not install them" >&2; exit 1; }
 
 unit:
 	$(PYTHON) -m pytest -q tests
