@@ -1,29 +1,42 @@
 * petfold double-sideband noise figure, an estimate from .noise with the switches held
-.param vemf=0 lohigh=1.253 lolow=0.689
+.param vemf=0 loamp=1
 .include benches/match.inc
+.include benches/lo.inc
+.include benches/harness.inc
+.include benches/supply.inc
 
-* blocks instanced one by one, because the lo buffer cannot hold the switches still
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vpd pd 0 0
-xbiasn vdd 0 en pd vbn petfold_biasn
-xbiasp vdd 0 en pd vbp petfold_biasp
-xcore vdd 0 rfp rfn vbn vbp logp logn outp outn v1p v1n petfold_core
-xifbuf vdd 0 outp outn ifp ifn vbn en pd petfold_ifbuf
-rload ifp ifn 1k
-cloadp ifp 0 2p
-cloadn ifn 0 2p
-
-* gate levels of the running LO at tt, Vlodc (0.971 V) plus and minus the gate amplitude (0.282 V),
-* from the op bench on the schematic
-vhigh logp 0 {lohigh}
-vlow logn 0 {lolow}
+* gate-line holds
+* The holds are open for a first transient with the LO running, which gives this corner's Vlodc
+* and gate amplitude. They are then set to Vlodc plus and minus that amplitude and closed through
+* 1 mohm, so .noise sees the switches as they sit at the LO's peaks.
+vhigh holdp 0 dc 0
+vlow holdn 0 dc 0
+rholdp holdp xdut.logp 1e12
+rholdn holdn xdut.logn 1e12
 
 * test current into the quad outputs, for the transfer through the IF filter and buffer
-itest outn outp dc 0 ac 0
+itest xdut.outn xdut.outp dc 0 ac 0
 
 .control
 set num_threads=1
+save v(xdut.xlobuf.vlodc) v(xdut.logp) v(xdut.logn)
+tran 5p 30n 19n 5p
+meas tran vlodc avg v(xdut.xlobuf.vlodc) from=20n to=30n
+let gates = v(xdut.logp) - v(xdut.logn)
+meas tran gatemax max gates from=20n to=30n
+meas tran gatemin min gates from=20n to=30n
+let amplitude = (gatemax - gatemin)/4
+let lohigh = vlodc + amplitude
+let lolow = vlodc - amplitude
+echo "vlodc_v = $&vlodc"
+echo "gate_amplitude_v = $&amplitude"
+alter @vhigh[dc] = $&lohigh
+alter @vlow[dc] = $&lolow
+alter rholdp = 1e-3
+alter rholdn = 1e-3
+destroy all
+delete all
+
 noise v(ifp,ifn) vrfp lin 1 2.51e9 2.51e9 1
 setplot noise1
 print all > noise_rf.txt

@@ -22,9 +22,9 @@ import sys
 SOURCE = ("onoise_rsp", "onoise_rsn")
 BUFFER_PATTERN = r"\.xifbuf\."
 OUTPUTS = {"outp", "outn"}
-# where each block that holds the loads sits in the noise bench, for the schematic and the
-# extracted core alike
-LOAD_PATHS = {"petfold_core": "xcore", "petfold_quad": "xcore.xquad"}
+# where each block that holds the loads sits under the top level of the noise bench, for the
+# schematic and the extracted core alike
+LOAD_PATHS = {"petfold_core": "xdut.xcore", "petfold_quad": "xdut.xcore.xquad"}
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 

@@ -11,7 +11,7 @@ import noisefig  # noqa: E402
 
 SCRIPT = os.path.join(HERE, "..", "benches", "noisefig.py")
 CASES = os.path.join(HERE, "cases")
-PATTERN = r"\.xifbuf\.|^onoise_r\.xcore\.xquad\.xrlp\."
+PATTERN = r"\.xifbuf\.|^onoise_r\.xdut\.xcore\.xquad\.xrlp\."
 
 
 def write(path, entries):
@@ -25,12 +25,12 @@ def point(source, gm, load, buffer):
     entries["onoise_rsp"] = source
     entries["onoise_rsp_thermal"] = source
     entries["onoise_rsn"] = source
-    entries["onoise.m.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt"] = gm
-    entries["onoise.m.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt.id"] = gm
-    entries["onoise_r.xcore.xquad.xrlp.rbody"] = load
-    entries["onoise_r.xcore.xquad.xrlp.rbody_thermal"] = load
-    entries["onoise.m.xifbuf.xm9.msky130_fd_pr__nfet_01v8_lvt"] = buffer
-    entries["onoise.m.xifbuf.xm9.msky130_fd_pr__nfet_01v8_lvt.1overf"] = 0.0
+    entries["onoise.m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt"] = gm
+    entries["onoise.m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt.id"] = gm
+    entries["onoise_r.xdut.xcore.xquad.xrlp.rbody"] = load
+    entries["onoise_r.xdut.xcore.xquad.xrlp.rbody_thermal"] = load
+    entries["onoise.m.xdut.xifbuf.xm9.msky130_fd_pr__nfet_01v8_lvt"] = buffer
+    entries["onoise.m.xdut.xifbuf.xm9.msky130_fd_pr__nfet_01v8_lvt.1overf"] = 0.0
     entries["onoise_spectrum"] = math.sqrt(2 * source ** 2 + gm ** 2 + load ** 2 + buffer ** 2)
     return entries
 
@@ -69,14 +69,14 @@ def test_filtered_output_stage_is_referred_back(tmp_path):
 
 
 @pytest.mark.parametrize("case, prefix", [
-    ("noise_netlist_schematic.spice", "onoise_r.xcore.xquad.xrlp."),
-    ("noise_netlist_extracted.spice", "onoise_r.xcore.x9.")])
+    ("noise_netlist_schematic.spice", "onoise_r.xdut.xcore.xquad.xrlp."),
+    ("noise_netlist_extracted.spice", "onoise_r.xdut.xcore.x9.")])
 def test_loads_found_by_their_nodes(case, prefix):
     pattern = noisefig.load_pattern(os.path.join(CASES, case))
     assert noisefig.re.search(pattern, prefix + "rbody")
     # the gate resistors and the ones on the supply alone are not loads
-    for other in ("onoise_r.xcore.xgm.xrgnp.rbody", "onoise_r.xcore.x14.x0.rbody",
-                  "onoise_r.xcore.x16.x0.rbody", "onoise_r.xbiasn.xr.rbody"):
+    for other in ("onoise_r.xdut.xcore.xgm.xrgnp.rbody", "onoise_r.xdut.xcore.x14.x0.rbody",
+                  "onoise_r.xdut.xcore.x16.x0.rbody", "onoise_r.xdut.xbiasn.xr.rbody"):
         assert not noisefig.re.search(pattern, other)
 
 
@@ -117,15 +117,15 @@ def test_output_stage_is_scaled_not_dropped():
 def test_sub_parts_are_not_counted_twice():
     totals = noisefig.device_totals(point(source=1e-9, gm=2e-9, load=0, buffer=0))
     assert "onoise_rsp_thermal" not in totals
-    assert "onoise.m.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt.id" not in totals
-    assert "onoise_r.xcore.xquad.xrlp.rbody_thermal" not in totals
-    assert "onoise.m.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt" in totals
+    assert "onoise.m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt.id" not in totals
+    assert "onoise_r.xdut.xcore.xquad.xrlp.rbody_thermal" not in totals
+    assert "onoise.m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt" in totals
 
 
 def test_missing_device_is_caught():
     entries = point(source=1e-9, gm=2e-9, load=1e-9, buffer=1e-9)
-    del entries["onoise.m.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt"]
-    del entries["onoise.m.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt.id"]
+    del entries["onoise.m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt"]
+    del entries["onoise.m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt.id"]
     with pytest.raises(noisefig.MeasureError):
         noisefig.device_totals(entries)
 
