@@ -40,6 +40,8 @@ layout:
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "make layout: $(PYTHON_EXE) has no klayout module" >&2; exit 1; }
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/core.py build/gds/petfold_core.gds
+	$(PYTHON_EXE) layout/biasn.py build/gds/petfold_biasn.gds
+	$(PYTHON_EXE) layout/biasp.py build/gds/petfold_biasp.gds
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/petfold_core.gds doc/core_layout.png

@@ -200,3 +200,102 @@ class Drawing:
         self.box("m3", x1 - 0.3, y1 - 0.3, x1 + size + 0.3, y1 + size + 0.3)
         self.box("m4", x1 + 0.2, y1 + 0.2, x1 + size - 0.2, y1 + size - 0.2)
         self.cut_array("via3", x1 + 0.4, y1 + 0.4, x1 + size - 0.4, y1 + size - 0.4, 0.2, 0.8)
+
+    def row(self, left, y0, width, strips, gates, top_gate, bottom_gate, rails, kind, lvt, length=0.15):
+        """mos_row placed by the left edge of its diffusion, with its rails 0.1 longer than the diffusion at
+        each end so that the end vias keep their enclosure."""
+        centre = left + 0.145 + len(gates) * (length + 0.33) / 2
+        result = self.mos_row(centre, y0, width, strips, gates, top_gate, bottom_gate, rails, kind, lvt, length)
+        for low, high in result["rails"].values():
+            self.box("m2", result["left"] - 0.1, low, result["right"] + 0.1, high)
+        return result
+
+    def landing(self, lower, x, y):
+        """Cuts from a metal up to metal 3 on a 0.5 um square centred at (x, y)."""
+        self.via_stack(lower, "m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+    def column(self, x, y, width, length, kind, lvt, channel):
+        """One transistor whose gate crosses a vertical diffusion, contacted on a poly pad at its left.
+
+        x and y are the lower left corner of the diffusion. channel ("up" or "down") is the side
+        that the wires leave towards: the near strip leaves straight, the far strip through a metal
+        1 tab to the right of the diffusion and the gate from its pad. Returns the start of the
+        metal 1 wire of each pin as "near", "far" and "gate".
+        """
+        right = x + width
+        lower = y + 0.145
+        gate = lower + 0.165 + length / 2
+        upper = lower + 0.33 + length
+        top = upper + 0.145
+        self.box("diff", x, y, right, top)
+        self.box("nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, right + 0.125, top + 0.125)
+        if lvt:
+            self.box("lvtn", x - 0.18, y - 0.18, right + 0.18, top + 0.18)
+
+        # strips
+        licons = max(1, math.floor((width - 0.24 + 0.17) / 0.34))
+        first = x + (width - licons * 0.34 + 0.17) / 2
+        last = first + licons * 0.34 - 0.17
+        for strip in (lower, upper):
+            self.cut_array("licon", first, strip - 0.085, last, strip + 0.085, 0.17, 0.17)
+            self.box("li", first - 0.08, strip - 0.085, last + 0.08, strip + 0.085)
+            self.cut_array("mcon", first, strip - 0.085, last, strip + 0.085, 0.17, 0.19)
+            self.box("m1", x + 0.05, strip - 0.13, right - 0.05, strip + 0.13)
+
+        # gate and its pad
+        self.box("poly", x - 0.35, gate - length / 2, right + 0.13, gate + length / 2)
+        self.box("poly", x - 0.62, gate - 0.165, x - 0.35, gate + 0.165)
+        self.box("licon", x - 0.57, gate - 0.085, x - 0.40, gate + 0.085)
+        self.box("npc", x - 0.67, gate - 0.185, x - 0.30, gate + 0.185)
+        self.box("li", x - 0.57, gate - 0.165, x - 0.40, gate + 0.165)
+        self.box("mcon", x - 0.57, gate - 0.085, x - 0.40, gate + 0.085)
+        self.box("m1", x - 0.63, gate - 0.145, x - 0.34, gate + 0.145)
+
+        near, far = (upper, lower) if channel == "up" else (lower, upper)
+        self.box("m1", right - 0.05, far - 0.13, right + 0.43, far + 0.13)
+        return {"near": (x + width / 2, near), "far": (right + 0.3, far), "gate": (x - 0.485, gate)}
+
+
+def shared_drains(drain, gate, source, count):
+    """Strips and gates of count drain strips, each between two fingers, with a shorted dummy at each end."""
+    strips = [source, source] + [drain, source] * count + [source]
+    return strips, [source] + [gate] * (2 * count) + [source]
+
+
+class Tracks:
+    """Metal 2 lines across a block, one for each net, on which vertical wires from both sides end."""
+
+    def __init__(self, drawing, nets, y, pitch=0.7):
+        self.drawing = drawing
+        self.y = {net: y + 0.35 + k * pitch for k, net in enumerate(nets)}
+        self.reach = {}
+        self.top = y + len(nets) * pitch
+
+    def _reach(self, net, x):
+        low, high = self.reach.get(net, (x, x))
+        self.reach[net] = (min(low, x), max(high, x))
+
+    def m1(self, net, x, y):
+        """A metal 1 wire from (x, y) up or down to the line of net."""
+        line = self.y[net]
+        self.drawing.box("m1", x - 0.13, min(y, line - 0.2), x + 0.13, max(y, line + 0.2))
+        self.drawing.via_stack("m1", "m2", x - 0.13, line - 0.2, x + 0.13, line + 0.2)
+        self._reach(net, x)
+
+    def m3(self, net, x, y, start=None):
+        """A metal 3 wire from (x, y) to the line of net, landed at (x, y) from the metal start if given."""
+        line = self.y[net]
+        if start:
+            self.drawing.landing(start, x, y)
+        self.drawing.box("m3", x - 0.15, min(y, line), x + 0.15, max(y, line))
+        self.drawing.via_stack("m2", "m3", x - 0.25, line - 0.25, x + 0.25, line + 0.25)
+        self._reach(net, x)
+
+    def draw(self, ports=(), left=None, right=None):
+        """The lines, each from its first to its last wire; ports run from left to right and are labelled."""
+        for net, line in self.y.items():
+            low, high = self.reach[net]
+            if net in ports:
+                low, high = min(low, left + 0.25), max(high, right - 0.25)
+                self.drawing.label("m2", net, low, line)
+            self.drawing.box("m2", low - 0.25, line - 0.2, high + 0.25, line + 0.2)
