@@ -433,6 +433,78 @@ testbench, reversed the difference (before the loads were redrawn), so it altern
 and averages out over a period. The mismatch-free offset on the extracted core stays within
 0.17 mV at every corner (row offset_nominal).
 
+Generator layout
+----------------
+
+``layout/biasn.py`` and ``layout/biasp.py`` draw the two generators from the kit's layers in the same
+way as the core, and ``make layout`` writes ``build/gds/petfold_biasn.gds`` and
+``build/gds/petfold_biasp.gds``. Every size is a constant or a table entry at the top of its script
+and must agree with ``cells/petfold_biasn.spice`` or ``cells/petfold_biasp.spice``.
+
+A band of metal 2 lines runs across the middle of each generator, one line for each net. The nmos
+devices sit below the band and the pmos devices above it, in one n-well. A transistor of one finger
+is drawn with its gate across a vertical diffusion and reaches its lines on metal 1, and the rows of
+fingers reach theirs on metal 3. The start-up injector xsuinj is one entry of the single nmos table
+in ``layout/biasn.py``, so the planted fault removes it from the script as it does from the
+schematic. The east edge faces the LO buffer, so each loop resistor sits at the west end. The lift
+resistor of ``petfold_biasp`` is 144 um long with its heads, runs along the whole south edge and sets
+that block's width. ``petfold_biasn`` measures 90.8 um by 60.1 um and ``petfold_biasp`` 146.1 um by
+43.9 um.
+
+=================== ============================================================= =========================
+Devices             Arrangement                                                   Dummies
+=================== ============================================================= =========================
+xmn1, xmn2a to h    one row of three diffusions: four copies, the unit diode,     one finger at each end of
+(biasn)             four copies                                                   each diffusion, shorted
+xmp1, xmp2 (biasn)  ABBA, two fingers to a drain strip, in the middle of the      one finger at each end,
+                    lower pmos row between two equal parts of the output copy     on VDD
+xmp1, xmp2a to d    one row of three diffusions: two copies, the unit diode,      one finger at each end of
+(biasp)             two copies                                                    each diffusion, shorted
+xmn1, xmn2 (biasp)  ABBA of single fingers, VSS strips between them               one finger at each end,
+                                                                                  shorted to pg
+xr (both)           one body between two dummy bodies of the same size            heads on VSS (biasn) or
+                                                                                  VDD (biasp)
+=================== ============================================================= =========================
+
+The cascode pair xmcas and xmcref of ``petfold_biasp`` are two equal diffusions side by side with
+their gate bars joined, and xmp3 and xmp4 share one diffusion on a common VDD strip.
+
+============== ======= =========================================================================
+Port           Layer   Place
+============== ======= =========================================================================
+VDD, VSS       metal 2 lines across the whole width, labelled at the west edge, tied to the taps
+EN, PD         metal 2 lines across the whole width, labelled at the west edge
+VBN, VBP       metal 2 line across the whole width, labelled at the west edge
+============== ======= =========================================================================
+
+The ``block_bias`` bench holds the two generators alone, each loaded as in the mixer: VBN feeds the
+gate resistors and copies of M1 and M2 with their coupling capacitors, the LO buffer's tail,
+split-bias nmos and replica copy, and the IF sinks behind their filter, and VBP feeds the copies of
+M3 and M4, the split-bias pmos and the replica copy. The copies of M1 and M3 have their drains at
+0.33 V. The supply and EN ramp over 10 us with PD low, and PD is then high from 16 to 20 us. The
+figures below are from ``signoff run signoff/bias.toml`` on the extracted generators (capacitance
+only), with ``signoff sim signoff/bias.toml block_bias --schematic`` beside them:
+
+=========== =============== =============== =============== =============== ===============
+Corner      In              Ip              In - Ip         N after PD      P after PD
+=========== =============== =============== =============== =============== ===============
+tt          1.493 (1.493)   0.415 (0.415)   1.078 (1.078)   0.35 (0.15)     0.29 (0.18)
+ss_cold     1.188 (1.114)   0.219 (0.215)   0.968 (0.899)   0.50 (0.40)     0.43 (0.20)
+ff_hot      1.797 (1.868)   0.796 (0.802)   1.001 (1.066)   0.27 (0.19)     0.23 (0.17)
+fs_cold     1.437 (1.316)   0.381 (0.410)   1.057 (0.906)   0.29 (0.22)     0.24 (0.16)
+sf_hot      1.494 (1.595)   0.433 (0.408)   1.061 (1.187)   0.35 (0.24)     0.36 (0.16)
+=========== =============== =============== =============== =============== ===============
+
+Currents are in mA and start-up times in us, with the schematic figures in parentheses. The start-up
+time from the end of the ramp is zero everywhere except for the N generator at ss_cold on the
+extracted netlist (0.18 us), since both loops settle while the supply is still rising. The currents
+agree at tt and move by up to 9% at the skewed corners, because the kit takes part of the corner
+shift of an nf=4 output diode from its whole width, while the extracted diode is four separate
+fingers (``doc/failures/bias-layout-finger-corners.rst``). The rows in_block (1.0 to 2.0 mA),
+ip_block (0.15 to 0.9 mA), in_minus_ip_block (0.75 to 1.3 mA) and the two start-up rows (at most
+5 us) hold at every corner. The wiring adds 862 fF to ``petfold_biasn`` and 508 fF to
+``petfold_biasp``.
+
 Model
 -----
 

@@ -129,7 +129,7 @@ def draw(path):
     singles(lines, LOWER, 1.5, low_top, "n", "up")
     singles(lines, UPPER, 30.0, up_bottom, "p", "down")
 
-    # output copy in two rows; the lower row holds the loop mirror, ABBA, between two parts of it
+    # output copy in two rows, the lower one with the loop mirror (ABBA) between two parts of it
     outer = 5
     strips, gates = shared_drains("dn", "pg", "VDD", outer)
     output_width = len(gates) * (OUTPUT_L + 0.33) + 0.29

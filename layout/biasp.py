@@ -147,7 +147,7 @@ def draw(path):
     singles(lines, LOWER, 1.5, low_top, "n", "up")
     singles(lines, UPPER, 30.0, up_bottom, "p", "down")
 
-    # loop pmos: two copies, the unit diode, two copies; then the output diode and the cascode feeds
+    # loop pmos: two copies, the unit diode, two copies, then the output diode and the cascode feeds
     strips, gates = shared_drains("ng", "pg", "sense", COPIES // 4)
     copies_left = d.row(58.5, y_p, UNIT_W, strips, gates, "none", "pg", ["ng", "sense"], "p", True, UNIT_L)
     unit = d.row(copies_left["right"] + 1.0, y_p, UNIT_W, ["VDD", "VDD", "pg", "pg"], ["VDD", "pg", "pg"],
@@ -173,8 +173,8 @@ def draw(path):
     for net, x in (("dp", 1.8), ("VDD", 4.8), ("casc", 7.8)):
         lines.m3(net, feed["left"] + x, middle(feed, net), "m2")
     lines.m3("pg", feed["bars"]["pg"][2] - 0.5, feed["bars"]["pg"][0], "m1")
-    for row in (unit, diode):
-        to_tap(row, y_p, diode_finger if row is diode else UNIT_W, tap_high, "left")
+    to_tap(unit, y_p, UNIT_W, tap_high, "left")
+    to_tap(diode, y_p, diode_finger, tap_high, "left")
 
     # n-well with its tap
     d.tap_strip(29.0, feed["right"] + 0.6, tap_high, "n")
