@@ -49,6 +49,7 @@ layout:
 	$(PYTHON_EXE) layout/core.py build/gds/petfold_core.gds
 	$(PYTHON_EXE) layout/biasn.py build/gds/petfold_biasn.gds
 	$(PYTHON_EXE) layout/biasp.py build/gds/petfold_biasp.gds
+	$(PYTHON_EXE) layout/ifbuf.py build/gds/petfold_ifbuf.gds
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/petfold_core.gds doc/core_layout.png
