@@ -40,6 +40,7 @@ layout:
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "make layout: $(PYTHON_EXE) has no klayout module" >&2; exit 1; }
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/core.py build/gds/petfold_core.gds
+	$(PYTHON_EXE) layout/lobuf.py build/gds/petfold_lobuf.gds
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/petfold_core.gds doc/core_layout.png
