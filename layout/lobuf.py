@@ -759,7 +759,9 @@ def draw(path):
         half.box("m3", zone["vbn"] - 0.25, band["vbn"] - 0.25, zone["vbn"] + 0.25, levels["vbn"] + 0.25)
         half.box("m3", zone["vbp"] - 0.25, band["vbp"] - 0.25, zone["vbp"] + 0.25, levels["vbp"] + 0.25)
         half.box("m3", zone["vdd"] - 0.25, rep["ntap"] - 0.25, zone["vdd"] + 0.25, chain_places["ntap"] + 0.25)
-        half.box("m1", zone["vss"] - 0.15, rep["ptap"][1] - 0.17, zone["vss"] + 0.15, y_chain + 0.17)
+        # only the left column reaches down to the replica, which grows to the right under the other
+        bottom = rep["ptap"][1] if half.sign > 0 else y_pair
+        half.box("m1", zone["vss"] - 0.15, bottom - 0.17, zone["vss"] + 0.15, y_chain + 0.17)
         for y in (chain_places["ntap"], logic_places["ntap"], rep["ntap"]):
             stack_at(half, "m1", "m3", zone["vdd"], y)
         stack_at(half, "m2", "m3", zone["vbn"], band["vbn"])

@@ -22,3 +22,8 @@ block draws its taps and strip contacts with cut arrays that start on the grid a
 exact pitch. Implants and LVT markers are bridged where devices sit closer than their spacing
 rule, line landings use a metal 2 pad of 0.37 by 0.28 um, and the capacitors stand 1.8 um apart.
 DRC and LVS then pass.
+
+With the replica sizes three times larger the replica's n-tap reached the right VSS column and
+shorted VDD to VSS. Only the left VSS column now runs down to the replica, whose taps grow to the
+right. With all replica sizes three and nine times larger (schematic and script scaled alike),
+DRC and LVS pass with no other edit.
