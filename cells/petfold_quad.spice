@@ -17,4 +17,9 @@ xrln1 VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=9.25
 xrln2 VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=9.25
 xrln3 VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=9.25
 xrln4 VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=9.25
+* V1 capacitors, about 90 fF each to VSS
+* They hold V1 through the LO crossings, where both switches of a side are half on and V1 would
+* otherwise dip toward M1's triode edge at sf, -25 C and 1.35 V. C(V1) stays under its 300 fF budget.
+xcv1p VSS V1P sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xcv1n VSS V1N sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 .ends petfold_quad

@@ -13,6 +13,7 @@ LOAD_W, LOAD_L = 2.85, 9.25
 GATE_RES_W, GATE_RES_L = 0.69, 40
 COUPLING_CAP = 22.4
 SHUNT_CAP = 20
+V1_CAP = 6.5
 
 d = Drawing("petfold_core")
 
@@ -155,6 +156,15 @@ def draw(path):
             bottom, upper = row["rails"][v1]
             d.box("m2", straps[v1] - sign * 0.3, bottom, row["left"] if sign < 0 else row["right"], upper)
             d.via_stack("m2", "m3", straps[v1] - 0.3, bottom, straps[v1] + 0.3, upper)
+        # v1 capacitor above the loads: bottom plate on the strap, top plate up to the ring
+        cap_x = straps[v1] if sign < 0 else straps[v1] - V1_CAP
+        cap_y1 = load_top + 1.5
+        d.mim(cap_x, cap_y1, V1_CAP)
+        d.box("m3", straps[v1] - 0.3, high, straps[v1] + 0.3, cap_y1)
+        plate_x = cap_x + V1_CAP / 2
+        d.box("m4", plate_x - 0.4, cap_y1 + V1_CAP - 0.2, plate_x + 0.4, ring_top + 0.34)
+        d.via_stack("m1", "m4", plate_x - 0.4, ring_top - 0.6, plate_x + 0.4, ring_top + 0.34)
+
         bottom, upper = row_q["rails"][out]
         d.box("m2", straps[out] - sign * 0.3, bottom, row_q["left"] if sign < 0 else row_q["right"], upper)
         d.via_stack("m2", "m3", straps[out] - 0.3, bottom, straps[out] + 0.3, upper)
