@@ -76,24 +76,25 @@ xrbp VLODC LOGP VSS sky130_fd_pr__res_high_po w=0.35 l=14.5
 xrbn VLODC LOGN VSS sky130_fd_pr__res_high_po w=0.35 l=14.5
 
 * vlodc replica
-* The copies of M1 and M3 sum (In - Ip)/12 at node sum. The cascode runs at a third of the switch
+* The copies of M1 and M3 sum (In - Ip)/6 at node sum. The cascode runs at a third of the switch
 * density, so it holds sum near V1's average rather than at a high drain voltage.
-* m1 at 1/12, one 4 um finger
-xmrn sum VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* m3 at 1/12, one 5 um finger
-xmrp sum VBP VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* m1 at 1/6, two of its 4 um fingers, for matching within the current budget
+xmrn sum VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* m3 at 1/6, two of its 5 um fingers
+xmrp sum VBP VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * three times xmsw at the same current, so sum sits above the crossing
-xmcas top cas sum VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xmcas top cas sum VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 * 1:1 mirror of the difference, long for its output near vdd - 0.25 v at 1.35 v
-xmpd top top VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmpo cas top VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmpd top top VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmpo cas top VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * lifts the cascode gate about 0.1 v above vlodc, so sum sits near V1's average, not its crossing
-xrs cas VLODC VSS sky130_fd_pr__res_high_po w=0.69 l=1.5
-* two switches at 1/12, so (In - Ip)/12 gives the crossing's density of (In - Ip)/2 per switch
-xmsw VLODC VLODC target VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* The V1 target is the gate voltage of a native diode, about 0.27 v at tt. It falls as the
-* thresholds fall and as the temperature rises, which keeps V1 low where In - Ip is high.
-xmt target target VSS VSS sky130_fd_pr__nfet_03v3_nvt l=0.8 w=9 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+xrs cas VLODC VSS sky130_fd_pr__res_high_po w=1.41 l=1.5
+* two switches at 1/6, so (In - Ip)/6 gives the crossing's density of (In - Ip)/2 per switch
+xmsw VLODC VLODC target VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* The V1 target is the gate voltage of a native diode. It falls as the thresholds fall and as the
+* temperature rises, which keeps V1 low where In - Ip is high. Its width sets V1's minimum about
+* 40 mV above 0.2 v at sf, -25 c and 1.35 v, and V1 about 40 mV under 0.6 v at fs, -25 c and 1.65 v.
+xmnat target target VSS VSS sky130_fd_pr__nfet_03v3_nvt l=0.8 w=13.5 nf=3 ad=1.958 as=2.61 pd=14.37 ps=19.16
 
 * replica start-up
 * The replica also holds with almost no current, where the M1 copy is in triode. While vlodc is
