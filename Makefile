@@ -3,8 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/petfold.toml
-CORE_CONFIG := signoff/core.toml
-BENCHES := gain offset op startup modes noise lobuf twotone
+BENCHES := gain lowif offset op startup modes noise bias devices lobuf twotone
 JOBS ?= 3
 LEVELS := -40,-30,-25,-20,-17,-14,-11,-8,-5
 COMPRESSION_CORNERS := tt ss_cold ff_hot fs_cold
@@ -17,7 +16,7 @@ MODEL_RUNS := build/model-params
 # each corner's model bench runs four simulations at once
 MODEL_JOBS ?= 1
 
-.PHONY: setup results test unit signoff compression crossings offset-seeds model-sweep twotone-spectrum record plots layout picture model-test model-params
+.PHONY: setup results test unit signoff block-currents bias-seeds compression crossings offset-seeds model-sweep twotone-spectrum record plots layout picture model-test model-params
 
 # signoff sim exits non-zero when a row misses, so every bench is run and the status comes last
 results: setup layout
@@ -39,8 +38,7 @@ unit:
 
 signoff: layout
 	@status=0; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	for name in $(CONFIGS); do $(SIGNOFF) run signoff/$$name.toml || status=1; done; \
 	exit $$status
 
 layout:
@@ -144,19 +142,44 @@ twotone-spectrum: $(MODEL_BUILD)/petfold_drive.vvp
 	cat results/twotone_spectrum_tt.txt; \
 	exit $$status
 
-# signoff's last table, for the datasheet and the plots. RECORD_RUN and RECORD_COMMAND name
-# another run, for example a signoff sim of a few benches.
-RECORD_RUN ?= build/signoff/petfold
-RECORD_COMMAND ?= signoff run $(CONFIG)
+# the tables and verdicts of the last signoff run of every configuration, for the README, the
+# datasheet and the plots. RUNS names the folder that holds the runs, for example a clean clone's build/signoff.
+CONFIGS := petfold core lobuf bias ifbuf
+RUNS ?= build/signoff
 
 record:
-	@for file in values.csv table.md; do \
-	  [ -s $(RECORD_RUN)/spec/$$file ] || { echo "make record: $(RECORD_RUN)/spec/$$file is missing, run $(RECORD_COMMAND) first" >&2; exit 1; }; \
+	@for name in $(CONFIGS); do \
+	  for file in spec/values.csv spec/table.md report.json; do \
+	    [ -s $(RUNS)/$$name/$$file ] || { echo "make record: $(RUNS)/$$name/$$file is missing, run signoff run signoff/$$name.toml first" >&2; exit 1; }; \
+	  done; \
 	done
-	@stamp=$$(date -u -r $(RECORD_RUN)/spec/values.csv '+%Y-%m-%d %H:%M UTC'); \
-	{ echo "# copied by make record from $(RECORD_RUN)/spec, written by $(RECORD_COMMAND) at $$stamp"; cat $(RECORD_RUN)/spec/values.csv; } > results/signoff_values.csv; \
-	{ echo "<!-- copied by make record from $(RECORD_RUN)/spec, written by $(RECORD_COMMAND) at $$stamp -->"; cat $(RECORD_RUN)/spec/table.md; } > results/signoff_table.md
-	@head -n 1 results/signoff_values.csv
+	@echo "# written by make record from $(RUNS), the verdict of each signoff run signoff/NAME.toml" > results/verdicts.txt
+	@for name in $(CONFIGS); do \
+	  stamp=$$(date -u -r $(RUNS)/$$name/report.json '+%Y-%m-%d %H:%M UTC'); \
+	  verdict=$$($(PYTHON) -c "import json, sys; print(json.load(open(sys.argv[1]))['verdict'])" $(RUNS)/$$name/report.json) || exit 1; \
+	  echo "$$name $$verdict $$stamp" >> results/verdicts.txt; \
+	  { echo "# copied by make record from $(RUNS)/$$name/spec, written by signoff run signoff/$$name.toml at $$stamp, verdict $$verdict"; cat $(RUNS)/$$name/spec/values.csv; } > results/signoff_$$name.csv; \
+	  { echo "<!-- copied by make record from $(RUNS)/$$name/spec, written by signoff run signoff/$$name.toml at $$stamp, verdict $$verdict -->"; cat $(RUNS)/$$name/spec/table.md; } > results/signoff_$$name.md; \
+	done
+	@cat results/verdicts.txt
+
+# the supply current of each block at the five corners, and the generators' output currents over
+# 30 mismatch seeds at tt, each record headed by its command and closed by its CPU time
+FIVE_CORNERS := tt,ss_cold,ff_hot,fs_cold,sf_hot
+
+block-currents: setup layout
+	@mkdir -p build/block_currents
+	@status=0; { echo "# written by make block-currents: signoff sim $(CONFIG) lobuf --corner $(FIVE_CORNERS), every block extracted"; \
+	  TIMEFORMAT='# CPU time %U s user and %S s system, %R s elapsed'; \
+	  time $(SIGNOFF) sim $(CONFIG) lobuf --corner $(FIVE_CORNERS) -j $(JOBS) --out build/block_currents || status=1; } > results/block_currents.txt 2>&1; \
+	cat results/block_currents.txt; exit $$status
+
+bias-seeds: setup layout
+	@mkdir -p build/bias_seeds
+	@status=0; { echo "# written by make bias-seeds: signoff sim $(CONFIG) bias --corner tt --samples 30, every block extracted"; \
+	  TIMEFORMAT='# CPU time %U s user and %S s system, %R s elapsed'; \
+	  time $(SIGNOFF) sim $(CONFIG) bias --corner tt --samples 30 -j $(JOBS) --out build/bias_seeds || status=1; } > results/bias_seeds.txt 2>&1; \
+	cat results/bias_seeds.txt; exit $$status
 
 plots:
 	$(PYTHON) doc/plots.py

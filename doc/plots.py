@@ -77,15 +77,15 @@ def read_compression():
 
 
 def read_values():
-    first, lines = read_lines("signoff_values.csv")
+    first, lines = read_lines("signoff_petfold.csv")
     rows = list(csv.reader(lines))
     if not rows or rows[0][:4] != ["row", "where", "value", "unit"]:
-        raise ResultsError("results/signoff_values.csv has no row,where,value,unit header")
+        raise ResultsError("results/signoff_petfold.csv has no row,where,value,unit header")
     values = {}
     for number_of_line, row in enumerate(rows[1:], start=3):
         if len(row) != len(rows[0]):
-            raise ResultsError(f"results/signoff_values.csv line {number_of_line} has {len(row)} fields")
-        where = f"results/signoff_values.csv line {number_of_line}"
+            raise ResultsError(f"results/signoff_petfold.csv line {number_of_line} has {len(row)} fields")
+        where = f"results/signoff_petfold.csv line {number_of_line}"
         values.setdefault(row[0], []).append((row[1], number(row[2], where)))
     return first, values
 
@@ -97,7 +97,7 @@ def by_corner(values, row):
             figures[where] = value
     missing = [corner for corner in CORNERS if corner not in figures]
     if missing:
-        raise ResultsError(f"results/signoff_values.csv has no {row} at {', '.join(missing)}")
+        raise ResultsError(f"results/signoff_petfold.csv has no {row} at {', '.join(missing)}")
     return figures
 
 
@@ -227,7 +227,7 @@ def plot_corners():
     model = read_model()
 
     note = "model figures not recorded yet" if model is None else "model from results/model.txt"
-    plot = figure(f"Drawn by doc/plots.py from results/signoff_values.csv, {first.split('written by ')[-1]}.\n"
+    plot = figure(f"Drawn by doc/plots.py from results/signoff_petfold.csv, {first.split('written by ')[-1]}.\n"
                   f"Transistors: extracted core, other blocks schematic; {note}.")
     positions = range(len(CORNERS))
     for index, (title, figures, unit, row) in enumerate(
