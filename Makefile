@@ -52,6 +52,9 @@ layout:
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/petfold_core.gds doc/core_layout.png
+	for block in lobuf biasn biasp ifbuf; do \
+	  $(PYTHON_EXE) layout/picture.py build/gds/petfold_$$block.gds doc/$${block}_layout.png 600 500 || exit 1; \
+	done
 
 comma := ,
 space := $(empty) $(empty)

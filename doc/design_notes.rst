@@ -164,23 +164,28 @@ without an amplifier:
 ========== ================================ ===================================================
 Device     Ratio or size                    Role
 ========== ================================ ===================================================
-xmrn       M1 at 1/12 (w = 4 um)            sinks In/12 from node sum, gate on VBN
-xmrp       M3 at 1/12 (w = 5 um)            sources Ip/12 into sum, gate on VBP
-xmcas      three times xmsw (w = 24 um)     cascode that holds sum near V1's average
-xmpd, xmpo 1:1                              mirror the difference (In - Ip)/12 into Vlodc
-xrs        1.23 kohm                        lifts the cascode gate about 0.1 V above Vlodc
-xmsw       two switches at 1/12 (w = 8 um)  diode at the crossing's density, (In - Ip)/2 a switch
-xmt        nfet_03v3_nvt, 9 by 0.8 um       diode whose gate voltage is the V1 target
+xmrn       M1 at 1/6 (w = 8 um, 2 fingers)  sinks In/6 from node sum, gate on VBN
+xmrp       M3 at 1/6 (w = 10 um, 2 fingers) sources Ip/6 into sum, gate on VBP
+xmcas      three times xmsw (w = 48 um)     cascode that holds sum near V1's average
+xmpd, xmpo 1:1 (w = 32 um, l = 0.5 um)      mirror the difference (In - Ip)/6 into Vlodc
+xrs        about 0.6 kohm                   lifts the cascode gate about 0.1 V above Vlodc
+xmsw       two switches at 1/6 (w = 16 um)  diode at the crossing's density, (In - Ip)/2 a switch
+xmnat      nfet_03v3_nvt, 13.5 by 0.8 um    diode whose gate voltage is the V1 target
 ========== ================================ ===================================================
 
 These ratios follow the sizes of M1, M3 and the switches, and must be rescaled with them. The
-copies' drains sit at node sum, 0.399 V at tt against a V1 average of 0.416 V on the schematic
-with the first loads of 473 ohm, because a 0.15 um
-device loses current quickly once its drain falls toward the crossing level. The V1 target is the
-gate voltage of a native diode (0.268 V at tt, 0.259 V at ss_cold and 0.274 V at ff_hot in schematic
-runs of
-the ``op`` deck with the replica's nodes saved). It moves little with the replica current and falls
-as the thresholds fall and as the temperature rises, so it works against the rise of In - Ip.
+copies' drains sit at node sum, near V1's average rather than at the crossing level, because a
+0.15 um device loses current quickly once its drain falls toward the crossing. The V1 target is the
+gate voltage of a native diode. It moves little with the replica current and falls as the
+thresholds fall and as the temperature rises, so it works against the rise of In - Ip.
+
+The copies were first drawn at 1/12. Their own mismatch reaches Vlodc amplified by In/(In - Ip),
+and at 1/12 it left V1's minimum under 0.2 V in some mismatch seeds at sf, -25 C and 1.35 V. The
+copies cannot be made longer, since they must track M1 and M3 at 0.15 um over the corners, so only
+more current buys them area. At 1/6 the replica draws about 0.4 mA at tt, and the native target
+runs at 4/3 of the density that a plain rescale would give, which lifts V1 by about 20 to 40 mV.
+A 90 fF MIM on each V1 node in the core holds V1 through the crossings. The attempts and their
+figures are in ``doc/failures/v1-minimum-mismatch.rst``.
 
 The replica also holds a state with almost no current, in which the M1 copy is in triode. A
 detector pulls the mirror's diode down while Vlodc is below its trip point (0.5 to 0.75 V over the
@@ -339,8 +344,13 @@ little IM3 below it, so it could not predict the IM3 of the followers. The failu
 Noise estimate
 --------------
 
-ngspice has no periodic noise analysis, so the ``noise`` bench holds the switches (LOGP and LOGN at
-the two levels of the running LO at tt) and runs .noise at 2.51 GHz and at 10 MHz. The source,
+ngspice has no periodic noise analysis, so the ``noise`` bench holds the switches and runs .noise at
+2.51 GHz and at 10 MHz. It instances the top level, as the other testbenches do, and first runs the
+mixer with the LO for 30 ns to read the corner's own Vlodc and gate amplitude (half the
+peak-to-peak of LOGP - LOGN over 20 to 30 ns, halved again for one line). It then holds LOGP at
+Vlodc plus that amplitude and LOGN at Vlodc less it, through 1 mohm from ideal sources that were
+open (1 Tohm) during the transient, so every corner is estimated at its own operating point. At tt
+the held levels are 0.971 V plus and minus 0.277 V. The source,
 transconductor and switch noise reach the output at the RF frequency as the signal does. The loads
 and the IF buffer are not translated by the switching while the signal is scaled by 2/pi, so their
 share is taken at 10 MHz and multiplied by (pi/2)^2. The input filter and the 2 pF IF load make the
@@ -504,6 +514,46 @@ fingers (``doc/failures/bias-layout-finger-corners.rst``). The rows in_block (1.
 ip_block (0.15 to 0.9 mA), in_minus_ip_block (0.75 to 1.3 mA) and the two start-up rows (at most
 5 us) hold at every corner. The wiring adds 862 fF to ``petfold_biasn`` and 508 fF to
 ``petfold_biasp``.
+
+IF buffer layout
+----------------
+
+``layout/ifbuf.py`` draws ``petfold_ifbuf`` in the same way, and ``make layout`` writes
+``build/gds/petfold_ifbuf.gds``. The block is symmetric about one horizontal axis: OUTP and OUTN
+enter on the left on the top plates of the two filter MIMs, which are mirrored about the axis, and
+IFP and IFN leave on the right on their metal 2 rails. The supply strap, the sink-gate resistor and
+MIM and the enable switches sit in the upper half only. The block measures 62.6 um by 51.8 um.
+
+=========== ================================================================ =======================
+Devices     Arrangement                                                      Dummies
+=========== ================================================================ =======================
+xm9, xm10   one row of 48 fingers, ABBA by shared-drain pairs, so both        one finger at each end
+            followers have their centroid at the row centre; rails IFN,
+            VDD and IFP from the bottom up
+xm11, xm12  the same ABBA pattern in a row of 8 fingers on the same axis      one finger at each end
+xcfp, xcfn  mirrored about the axis, each top plate reaching its gate bar     none
+            through an equal metal 4 stub
+=========== ================================================================ =======================
+
+The ``block_ifbuf`` bench feeds OUTP and OUTN at the core's output common mode through its output
+resistance, with a differential 10 MHz tone, VBN from the generator's schematic and the IF load of
+the mixer, and prints the voltage gain and each follower's idle current. ``signoff run
+signoff/ifbuf.toml`` gives the figures below (``results/signoff_ifbuf.csv``), and the
+``ifbuf_sink_per_finger`` fault, which narrows the sinks in the schematic and the script alike,
+fails its follower_bias row there as well as iip3 in the petfold run:
+
+IFBUF_TABLE
+
+The schematic gives the same figures at tt and differs by up to 0.03 dB and 5% of current at the
+skewed corners. This is not wiring: a schematic run with each sink finger as its own instance
+reproduces the extracted figures, because the kit's corner models treat one w=20 nf=4 instance
+differently from four w=5 instances (``doc/failures/bias-layout-finger-corners.rst`` has the same
+effect in the generators).
+
+LO buffer layout
+----------------
+
+LOBUF_LAYOUT
 
 Model
 -----

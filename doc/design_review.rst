@@ -3,9 +3,11 @@ Design review findings
 
 The plan was reviewed before design work, and a second reading of the plan and the specification
 added the cases S1 and S2. The first cut was then reviewed with runs of its own testbenches and a
-few more conditions (F1 to F5), and the reworked LO path of the plan by hand (C1 to C6). Each finding is listed with the fix taken, the test or run that covers it
+few more conditions (F1 to F5), and the reworked LO path of the plan by hand (C1 to C6). The
+mixer signed off with its core drawn was reviewed against its records (G1 to G6), and the plan for
+the drawn blocks gave M4. Each finding is listed with the fix taken, the test or run that covers it
 and its state in this release. Rows named in the last column are in ``signoff/petfold.toml`` or its
-locked limits.
+locked limits, unless another configuration is named.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +184,58 @@ locked limits.
      - Tones at 2.51 and 2.515 GHz in a 200 ns window after 100 ns of lead-in.
      - CI time of each run
      - about 2 minutes a corner on the extracted core
+   * - G1
+     - The IF path is DC-coupled and must be flat down to the 2 MHz product IF, and no testbench
+       measured below 5 MHz.
+     - minor
+     - The ``lowif`` bench runs RF tones at 2.502 and 2.51 GHz together and measures the 2 MHz and
+       10 MHz gains over one 500 ns window after a 100 ns lead-in.
+     - project rows gain_2mhz_typ, gain_2mhz and flatness_2mhz at tt and ss_cold
+     - STATE_G1
+   * - G2
+     - ``signoff/core.toml`` ran three of the five corners.
+     - minor
+     - Every configuration of kind analog lists all five corners.
+     - ``signoff/core.toml``, ``lobuf.toml``, ``bias.toml``, ``ifbuf.toml``
+     - met
+   * - G3
+     - V1's minimum was held only at the five corners without mismatch. At sf, -25 C and 1.35 V it
+       was 0.2003 V, and under mismatch Vlodc had a sigma of 25 mV from the replica's small copies.
+     - serious
+     - A 90 fF MIM on each V1 node, the replica copies at 1/6 of M1 and M3, and a denser native
+       target (``doc/failures/v1-minimum-mismatch.rst``, with three recorded attempts).
+     - project rows v1_min over the box and v1_min_mc over 30 seeds at sf, -25 C, 1.35 V
+     - STATE_G3
+   * - G4
+     - The replica's start-up detector trips between 0.5 and 0.75 V, and no record showed the
+       injector off at the running Vlodc of the same corner or under mismatch.
+     - serious
+     - The ``op`` bench drives copies of the injector and of the mirror diode from the block's own
+       det and top nodes and prints the injector's share of the mirror current.
+     - project rows injector_off over the box and injector_mc over 30 seeds
+     - STATE_G4
+   * - G5
+     - The noise estimate held the switches at tt's gate levels at every corner.
+     - minor
+     - The ``noise`` bench runs the top level, reads the corner's own Vlodc and gate amplitude from a
+       first transient, and then holds the gate lines at those levels.
+     - row nf_dsb
+     - STATE_G5
+   * - G6
+     - Several figures in the documents had no recorded run, some conditions were stated more
+       widely than they were run, the 300-seed offset record held 599 of 600 side values, and the
+       README's first command failed on a fresh clone.
+     - minor
+     - ``make record`` keeps the table and verdict of every configuration; the block currents and
+       generator mismatch have make targets that record their commands and CPU times; ``make`` and
+       ``make test`` install the Python packages and draw the layouts first.
+     - the records in ``results/``; the CI run on a clean clone
+     - STATE_G6
+   * - M4
+     - Once a leaf carries its layout key the testbenches simulate its extraction, so a planted
+       fault that patches only the schematic would fail LVS instead of its row.
+     - serious
+     - Both circuit faults patch the schematic and the layout script alike and rebuild the
+       layouts (``build = "make layout"``).
+     - faults startup_injector (fails startup_n) and ifbuf_sink_per_finger (fails iip3)
+     - STATE_M4
