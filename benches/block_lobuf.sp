@@ -1,4 +1,4 @@
-* petfold_lobuf on its own: gate swing and vlodc into the core's switch gates, lo running, rf at rest
+* petfold_lobuf on its own: gate swing, duty and vlodc into the core's switch gates, lo running, rf at rest
 .param vemf=0 loamp=1
 .include benches/match.inc
 .include benches/lo.inc
@@ -43,8 +43,43 @@ let swingp = logpmax - logpmin
 let swingn = lognmax - lognmin
 let idd = -isupply*1000
 
+* share of each lo period that a gate line spends above vlodc, from its first rise after 20 ns; the
+* crossings are preset to zero, so a line that never crosses prints no duty
+let prise1 = 0
+let prise9 = 0
+let pfall1 = 0
+let pfall2 = 0
+let nrise1 = 0
+let nrise9 = 0
+let nfall1 = 0
+let nfall2 = 0
+meas tran prise1 when v(logp)=v(xdut.vlodc) rise=1 from=20n
+meas tran prise9 when v(logp)=v(xdut.vlodc) rise=9 from=20n
+meas tran pfall1 when v(logp)=v(xdut.vlodc) fall=1 from=20n
+meas tran pfall2 when v(logp)=v(xdut.vlodc) fall=2 from=20n
+meas tran nrise1 when v(logn)=v(xdut.vlodc) rise=1 from=20n
+meas tran nrise9 when v(logn)=v(xdut.vlodc) rise=9 from=20n
+meas tran nfall1 when v(logn)=v(xdut.vlodc) fall=1 from=20n
+meas tran nfall2 when v(logn)=v(xdut.vlodc) fall=2 from=20n
+let highp = pfall1 - prise1
+if highp < 0
+  let highp = pfall2 - prise1
+end
+let highn = nfall1 - nrise1
+if highn < 0
+  let highn = nfall2 - nrise1
+end
+
 echo "gate_pp_v = $&swingp"
 echo "gate_pp_v = $&swingn"
+if prise9 > prise1 and highp > 0
+  let dutyp = highp/((prise9 - prise1)/8)
+  echo "gate_duty = $&dutyp"
+end
+if nrise9 > nrise1 and highn > 0
+  let dutyn = highn/((nrise9 - nrise1)/8)
+  echo "gate_duty = $&dutyn"
+end
 echo "vlodc_v = $&vlodc"
 echo "idd_ma = $&idd"
 .endc

@@ -25,30 +25,36 @@ xrtn dn cm VSS sky130_fd_pr__res_high_po w=0.35 l=60
 * fully switched by the 0.6 Vp differential lo
 xm1a dp gp tail VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xm1b dn gn tail VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* about 5.7 kohm, 0.6 to 0.9 V of swing at the tail current
-xrlp VDD dp VSS sky130_fd_pr__res_high_po w=0.69 l=11
-xrln VDD dn VSS sky130_fd_pr__res_high_po w=0.69 l=11
-* about 200 uA at tt from VBN (140 uA at ss_cold)
-xmt tail VBN tails VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* about 5.0 kohm, shortened with the wider tail so that the drop across each load stays near 1.15 V
+xrlp VDD dp VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrln VDD dn VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+* about 230 uA at tt from VBN (165 uA at ss_cold). At 2.5 GHz the swing at dp is the tail current over
+* the split-bias load and the drawn wiring on dp, so the tail is 17 um rather than 12 um.
+xmt tail VBN tails VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=17 nf=2 ad=2.465 as=4.93 pd=17.58 ps=35.16
 xmts tails ON VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * split-bias inverters
 * Each gate is coupled to the pair output on its own and biased from VBN or VBP, so that both
 * devices idle at a generator-set current rather than at a trip point that fails at 1.35 V and ss.
-xc2np dp a2np sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc2pp dp a2pp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xc2nn dn a2nn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc2pn dn a2pn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* The bottom plates share one metal 3 plate on the pair output, so its substrate capacitance sits on
+* the node driven through the loads and the high-impedance gates keep only their top plates.
+xc2np a2np dp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc2pp a2pp dp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xc2nn a2nn dn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc2pn a2pn dn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xr2np VBN a2np VSS sky130_fd_pr__res_high_po w=0.35 l=40
 xr2pp VBP a2pp VSS sky130_fd_pr__res_high_po w=0.35 l=40
 xr2nn VBN a2nn VSS sky130_fd_pr__res_high_po w=0.35 l=40
 xr2pn VBP a2pn VSS sky130_fd_pr__res_high_po w=0.35 l=40
-* about 45 uA average on each side at tt
+* about 52 uA average on each side at tt
+* The pmos is 8.25 um rather than 6 um, so that with the drawn wiring on dp and b2 the pull-up still
+* holds b2 high for about half a period at sf_hot, where the pmos is slow. The head switch stays four
+* times one pmos.
 xm2np b2p a2np VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2pp b2p a2pp head VDD sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2pp b2p a2pp head VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.25 nf=1 ad=2.3925 as=2.3925 pd=17.08 ps=17.08
 xm2nn b2n a2nn VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2pn b2n a2pn head VDD sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmhead head ONB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xm2pn b2n a2pn head VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.25 nf=1 ad=2.3925 as=2.3925 pd=17.08 ps=17.08
+xmhead head ONB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=33 nf=6 ad=4.785 as=6.38 pd=34.74 ps=46.32
 xmd2p b2p ONB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd2n b2n ONB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

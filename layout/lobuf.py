@@ -11,11 +11,11 @@ LAYERS.update({"hvi": (75, 20), "lvid": (81, 60)})
 # device sizes, as in cells/petfold_lobuf.spice
 LENGTH = 0.15
 PAIR_FINGER, PAIR_NF = 2.0, 2
-TAIL_FINGER, TAIL_NF = 6.0, 2
+TAIL_FINGER, TAIL_NF = 8.5, 2
 TAIL_SWITCH_FINGER, TAIL_SWITCH_NF = 2.0, 2
 CHAIN_N = 1.5
-STAGE2_P = 6.0
-HEAD_W = 24
+STAGE2_P = 8.25
+HEAD_W = 33
 PULL_DOWN_W = 0.42
 STAGE5_P, STAGE5_NF = 4.5, 1
 STAGE6_P, STAGE6_NF = 4.5, 2
@@ -28,7 +28,7 @@ COUPLING_CAP = 6
 DECOUPLING_CAP = 11
 GATE_RES_W, GATE_RES_L = 0.69, 40
 TIE_RES_W, TIE_RES_L = 0.35, 60
-LOAD_RES_W, LOAD_RES_L = 0.69, 11
+LOAD_RES_W, LOAD_RES_L = 0.69, 9.5
 STAGE2_RES_W, STAGE2_RES_L = 0.35, 40
 LINE_RES_W, LINE_RES_L = 0.35, 14.5
 # the long bias resistors are drawn as series pieces of this length
@@ -292,11 +292,12 @@ def pair_band(pen, y_tap):
     switch_strips, switch_gates = device(pen, -pitch, y_switch, TAIL_SWITCH_FINGER, "n", TAIL_SWITCH_NF)
     tail_strips, tail_gates = device(pen, -pitch, y_tail, TAIL_FINGER, "n", TAIL_NF, lvt=True)
     x_end = pitch + 0.145 + 0.5
+    x_bias = x_end + 0.475
     gate_bar(pen, switch_gates, LENGTH, y_switch + TAIL_SWITCH_FINGER, tracks["on"], reach=-x_end)
-    gate_bar(pen, tail_gates, LENGTH, y_tail, tracks["vbn"], reach=-x_end)
-    gate_bar(pen, tail_gates, LENGTH, y_tail, tracks["vbn"], reach=x_end)
+    gate_bar(pen, tail_gates, LENGTH, y_tail, tracks["vbn"], reach=-x_bias)
+    gate_bar(pen, tail_gates, LENGTH, y_tail, tracks["vbn"], reach=x_bias)
     rails_to_taps(pen, [0], y_switch, None, y_tap, None)
-    pen.box("npc", -x_end - 0.2, tracks["on"] - 0.185, 0, tracks["vbn"] + 0.185)
+    pen.box("npc", -x_bias - 0.2, tracks["on"] - 0.185, 0, tracks["vbn"] + 0.185)
     for x in (-pitch, pitch):
         pen.box("m1", x - 0.13, y_switch + 0.05, x + 0.13, y_tail + TAIL_FINGER - 0.05)
     y_bridge = (y_switch + TAIL_SWITCH_FINGER + y_tail) / 2
@@ -318,7 +319,7 @@ def pair_band(pen, y_tap):
     for x in pair_strips[0::2]:
         pen.cut_array("via1", x - 0.075, rail[0][0] + 0.055, x + 0.075, rail[0][1] - 0.055, 0.15, 0.17)
     pen.cut_array("via1", pair_strips[1] - 0.075, rail[1][0] + 0.055, pair_strips[1] + 0.075, rail[1][1] - 0.055, 0.15, 0.17)
-    return {"on": (-x_end, tracks["on"]), "vbn": (-x_end, tracks["vbn"]), "gp": (x_gate, tracks["gp"]),
+    return {"on": (-x_end, tracks["on"]), "vbn": (-x_bias, tracks["vbn"]), "gp": (x_gate, tracks["gp"]),
             "dp": (pair_strips[1] - 0.13, rail[1]), "top": tracks["gp"] + 0.3, "tail_top": y_tail + TAIL_FINGER,
             "switch": (y_switch, y_switch + TAIL_SWITCH_FINGER), "tail": (y_tail, y_tail + TAIL_FINGER)}
 
@@ -372,28 +373,9 @@ def bank(pen, x_inner, levels):
 
 
 
-def capacitors(pen, x_inner, levels, far, y_far):
-    """Input and split-bias capacitors of one side, outside the bank. The split-bias pair sits above
-    the near lines and the input capacitor at the bottom beside the far lines."""
-    # split-bias capacitors: bottom plates down to their lines on metal 3, top plates to dp on metal 4
-    y_p = levels["vbp"] + 1.6
-    y_n = y_p + STAGE2_P_CAP + 1.8
-    pen.mim(x_inner - STAGE2_P_CAP, y_p, STAGE2_P_CAP)
-    pen.mim(x_inner - STAGE2_N_CAP, y_n, STAGE2_N_CAP)
-    tab_p = x_inner - 0.8
-    pen.box("m3", tab_p - 0.25, levels["a2p"] - 0.25, tab_p + 0.25, y_p)
-    stack_at(pen, "m2", "m3", tab_p, levels["a2p"])
-    tab_n = x_inner + 1.8
-    pen.box("m3", x_inner, y_n + 1.0, tab_n + 0.25, y_n + 1.5)
-    pen.box("m3", tab_n - 0.25, levels["a2n"] - 0.25, tab_n + 0.25, y_n + 1.5)
-    stack_at(pen, "m2", "m3", tab_n, levels["a2n"])
-    line = x_inner + 2.8
-    stack_at(pen, "m2", "m4", line, levels["dp"])
-    pen.box("m4", line - 0.25, levels["dp"] - 0.25, line + 0.25, y_n + 2.5)
-    pen.box("m4", x_inner - 1.0, y_p + 2.5, line + 0.25, y_p + 3.5)
-    pen.box("m4", x_inner - 1.0, y_n + 2.0, line + 0.25, y_n + 3.0)
-
-    # input capacitor: bottom plate to gp on the far line, top plate out to the edge
+def input_cap(pen, x_inner, far, y_far):
+    """Input capacitor of one side outside the bank: bottom plate to gp on the far line, top plate out to
+    the edge."""
     y_in = y_far - 0.5
     pen.mim(x_inner - INPUT_CAP, y_in, INPUT_CAP)
     tab = x_inner + 0.8
@@ -401,8 +383,24 @@ def capacitors(pen, x_inner, levels, far, y_far):
     stack_at(pen, "m2", "m3", tab, far["gp"])
     edge = x_inner - INPUT_CAP - 0.3
     pen.box("m4", edge, y_in + 3.5, x_inner - INPUT_CAP + 1.0, y_in + 6.5)
-    return {"edge": edge, "lo": (edge, y_in + 5.0), "top": y_n + STAGE2_N_CAP + 0.3,
-            "lines": {"dp": line, "a2n": tab_n, "a2p": tab_p, "gp": tab}}
+    return {"edge": edge, "lo": (edge, y_in + 5.0), "gp": tab}
+
+
+def split_caps(pen, x_right, y_top):
+    """Split-bias capacitors of one side on one bottom plate, which is the pair output: the N capacitor
+    below, the P capacitor above, both ending at x_right and the plate ending at y_top. Returns the
+    plate and both top plates."""
+    y_p = y_top - 0.3 - STAGE2_P_CAP
+    y_n = y_p - 0.84 - STAGE2_N_CAP
+    y_bottom = y_n - 0.3
+    pen.mim(x_right - STAGE2_N_CAP, y_n, STAGE2_N_CAP)
+    pen.mim(x_right - STAGE2_P_CAP, y_p, STAGE2_P_CAP)
+    left = x_right - max(STAGE2_N_CAP, STAGE2_P_CAP) - 0.3
+    top = y_p + STAGE2_P_CAP + 0.3
+    pen.box("m3", left, y_bottom, x_right + 0.3, top)
+    return {"left": left, "right": x_right + 0.3, "bottom": y_bottom, "top": top,
+            "a2n": (x_right - STAGE2_N_CAP + 0.2, y_n + 0.2, x_right - 0.2, y_n + STAGE2_N_CAP - 0.2),
+            "a2p": (x_right - STAGE2_P_CAP + 0.2, y_p + 0.2, x_right - 0.2, y_p + STAGE2_P_CAP - 0.2)}
 
 
 
@@ -689,8 +687,10 @@ def draw(path):
     d = Drawing("petfold_lobuf")
     halves = (Half(d, 1), Half(d, -1))
 
-    # bands from the bottom: replica, decoupling, pair, chain, gate-line resistors, coupling capacitors
+    # bands from the bottom: replica with the decode and start-up beside it, decoupling, pair with the
+    # split-bias capacitors, chain, gate-line resistors, coupling capacitors
     y_replica = 0.0
+    y_logic = 3.0
     y_cdec = 3.5
     y_pair = y_cdec + DECOUPLING_CAP + 1.5
     pair = [pair_band(half, y_pair) for half in halves][0]
@@ -698,10 +698,10 @@ def draw(path):
     chain_places = [chain(half, y_chain, -1.0) for half in halves][0]
     t1, t2, t3 = chain_places["tracks"]
     levels = {"dp": t1 - 0.5, "a2n": t1, "vbn": t2, "a2p": t3, "vbp": t3 + 0.5}
-    y_logic = y_pair + 5.0
-    zone = {"vdd": -12.4, "vss": -13.1, "gp": -13.9, "vbn": -15.5, "vbp": -16.3}
+    zone = {"vdd": -12.4, "vss": -13.1, "onb": -14.7, "gp": -13.9, "vbn": -15.5, "vbp": -16.3}
     x_bank = -17.0
     band = {"vbn": y_replica + 0.6, "vbp": y_replica + 1.1, "top": y_replica + 1.6}
+    lines = {"onb": band["top"] + 0.7, "on": y_pair - 1.0, "vbn": y_pair - 0.55}
 
     # taps and wells shared by both sides
     x_vss = -zone["vss"] + 0.15
@@ -712,15 +712,16 @@ def draw(path):
     d.label("m1", "VDD", 0, chain_places["ntap"])
     d.label("m1", "VSS", 0, y_chain)
 
-    # decode on the left, replica start-up on the right
-    logic_places = logic(d, -10.85, y_logic)
-    start = start_up(d, 2.8, y_logic)
-    tap(d, -x_vss, logic_places["right"] + 0.2, y_logic, "p")
-    tap(d, zone["vdd"] - 0.25, logic_places["right"] + 0.2, logic_places["ntap"], "n")
-    d.box("nwell", zone["vdd"] - 0.45, logic_places["nwell"], logic_places["right"] + 0.4, logic_places["ntap"] + 0.55)
-    tap(d, start["left"] - 0.2, x_vss, y_logic, "p")
-    tap(d, start["left"] - 0.2, -zone["vdd"] + 0.25, start["ntap"], "n")
-    d.box("nwell", start["left"] - 0.4, start["nwell"], -zone["vdd"] + 0.45, start["ntap"] + 0.55)
+    # decode below the left bank, replica start-up below the right one, each between its taps
+    logic_places = logic(d, -22.65, y_logic)
+    start = start_up(d, 18.65, y_logic)
+    x_ntap = -zone["vss"] + 0.5
+    tap(d, logic_places["left"] + 0.1, -x_vss + 0.3, y_logic, "p")
+    tap(d, logic_places["left"] + 0.1, -x_ntap, logic_places["ntap"], "n")
+    d.box("nwell", logic_places["left"] - 0.1, logic_places["nwell"], -x_ntap + 0.2, logic_places["ntap"] + 0.55)
+    tap(d, x_vss - 0.3, start["right"] + 0.2, y_logic, "p")
+    tap(d, x_ntap, start["right"] + 0.2, start["ntap"], "n")
+    d.box("nwell", x_ntap - 0.2, start["nwell"], start["right"] + 0.4, start["ntap"] + 0.55)
 
     # replica below everything else
     x_replica = -9.5
@@ -730,23 +731,23 @@ def draw(path):
     x_lo = 0
     for half in halves:
         res = bank(half, x_bank, levels)
-        caps = capacitors(half, res["outer"] - 3.6, levels, res["far"], res["bottom"])
+        caps = input_cap(half, res["outer"] - 3.6, res["far"], res["bottom"])
         x_lo = caps["edge"]
         half.label("m4", "LOP" if half.sign > 0 else "LON", *caps["lo"])
 
-        # near lines: from the chain pads or zone columns out to the capacitors
+        # near lines: from the chain pads, the zone columns or the pair output line to the bank heads
         pads_x = chain_places["left"] + 0.3
         x_dp_head = max(head[2] for head in res["heads"]["dp"]) - 0.16
         for net, origin in (("dp", x_dp_head), ("a2n", pads_x), ("vbn", zone["vbn"]), ("a2p", pads_x), ("vbp", zone["vbp"])):
             y = levels[net]
-            end = caps["lines"].get(net, min(head[0] for head in res["heads"][net]))
+            end = min(head[0] for head in res["heads"][net])
             half.box("m2", end - 0.25, y - 0.13, origin + 0.16, y + 0.13)
         stack_at(half, "m2", "m3", zone["vbn"], levels["vbn"])
         stack_at(half, "m2", "m3", zone["vbp"], levels["vbp"])
 
         # far lines: cm across the axis, gp to the input capacitor and its column, vdd to its column
         far = res["far"]
-        half.box("m2", caps["lines"]["gp"] - 0.25, far["gp"] - 0.13, zone["gp"] + 0.25, far["gp"] + 0.13)
+        half.box("m2", caps["gp"] - 0.25, far["gp"] - 0.13, zone["gp"] + 0.25, far["gp"] + 0.13)
         stack_at(half, "m2", "m3", zone["gp"], far["gp"])
         cm_heads = res["heads"]["cm"]
         half.box("m2", min(head[0] for head in cm_heads), far["cm"] - 0.13, 0, far["cm"] + 0.13)
@@ -760,30 +761,76 @@ def draw(path):
         half.box("m3", zone["vbp"] - 0.25, band["vbp"] - 0.25, zone["vbp"] + 0.25, levels["vbp"] + 0.25)
         half.box("m3", zone["vdd"] - 0.25, rep["ntap"] - 0.25, zone["vdd"] + 0.25, chain_places["ntap"] + 0.25)
         # only the left column reaches down to the replica, which grows to the right under the other
-        bottom = rep["ptap"][1] if half.sign > 0 else y_pair
+        bottom = rep["ptap"][1] if half.sign > 0 else y_logic
         half.box("m1", zone["vss"] - 0.15, bottom - 0.17, zone["vss"] + 0.15, y_chain + 0.17)
-        for y in (chain_places["ntap"], logic_places["ntap"], rep["ntap"]):
+        for y in (chain_places["ntap"], rep["ntap"]):
             stack_at(half, "m1", "m3", zone["vdd"], y)
         stack_at(half, "m2", "m3", zone["vbn"], band["vbn"])
         stack_at(half, "m2", "m3", zone["vbp"], band["vbp"])
 
-        # pair: gp and dp out to their columns, vbn from the tail gate to its column
+        # decode and start-up n-taps cross the vss column on metal 2
+        y_ntap = logic_places["ntap"]
+        half.via_stack("m1", "m2", -x_ntap - 0.5, y_ntap - 0.17, -x_ntap, y_ntap + 0.17)
+        half.box("m2", -x_ntap - 0.5, y_ntap - 0.13, zone["vdd"] + 0.25, y_ntap + 0.13)
+        stack_at(half, "m2", "m3", zone["vdd"], y_ntap)
+
+        # decoupling capacitor to the pair band's tap, clear of the split-bias capacitors
+        x_tab = zone["vdd"] + 2.15
+        half.box("m3", x_tab, y_cdec + DECOUPLING_CAP - 0.5, -DECOUPLING_CAP / 2, y_cdec + DECOUPLING_CAP)
+        half.box("m3", x_tab, y_cdec + DECOUPLING_CAP - 0.5, x_tab + 0.5, y_pair + 0.25)
+        half.via_stack("m1", "m3", x_tab, y_pair - 0.25, x_tab + 0.5, y_pair + 0.25)
+
+        # pair: gp out to its column, tail bias down to its line and out to the vbn column, and the
+        # switch gate down to the enable line on both sides so that dp and dn see the same wiring
         x_gp, y_gp = pair["gp"]
         via1_pad(half, x_gp, y_gp)
         half.box("m2", zone["gp"] - 0.25, y_gp - 0.13, x_gp + 0.16, y_gp + 0.13)
         stack_at(half, "m2", "m3", zone["gp"], y_gp)
-        # dp is the most heavily loaded node of the buffer, so it crosses to the capacitors on metal 4
-        x_dp, rail = pair["dp"]
-        x_up = x_gp + 0.04
-        half.box("m2", x_up - 0.25, rail[0], x_dp + 0.26, rail[1])
-        half.via_stack("m2", "m4", x_up - 0.25, rail[0], x_up + 0.25, rail[1])
-        line = caps["lines"]["dp"]
-        half.box("m4", line - 0.25, rail[0], x_up + 0.25, rail[1])
-        half.box("m4", line - 0.25, rail[0], line + 0.25, levels["dp"])
         x_vbn, y_vbn = pair["vbn"]
         via1_pad(half, x_vbn, y_vbn)
-        half.box("m2", zone["vbn"] - 0.25, y_vbn - 0.13, x_vbn + 0.16, y_vbn + 0.13)
-        stack_at(half, "m2", "m3", zone["vbn"], y_vbn)
+        half.box("m2", x_vbn - 0.13, lines["vbn"] - 0.13, x_vbn + 0.13, y_vbn)
+        half.box("m2", zone["vbn"] - 0.25, lines["vbn"] - 0.13, x_vbn + 0.13, lines["vbn"] + 0.13)
+        stack_at(half, "m2", "m3", zone["vbn"], lines["vbn"])
+        x_switch, y_switch = pair["on"]
+        via1_pad(half, x_switch, y_switch)
+        half.box("m2", x_switch - 0.13, lines["on"] - 0.13, x_switch + 0.13, y_switch)
+        half.box("m2", -9.0, lines["on"] - 0.13, x_switch + 0.13, lines["on"] + 0.13)
+
+        # split-bias capacitors over the pair band, their common bottom plate fed straight from the
+        # pair drains
+        x_dp, rail = pair["dp"]
+        x_up = x_gp + 0.04
+        plate = split_caps(half, -2.4, rail[1] - 0.3)
+        half.box("m2", x_up - 0.25, rail[0], x_dp + 0.26, rail[1])
+        half.via_stack("m2", "m3", x_up - 0.25, rail[0], x_up + 0.25, rail[1])
+        half.box("m3", plate["right"], rail[0], x_up + 0.25, rail[1])
+
+        # dp out to the load and tie resistors, between their bodies up to the near line
+        y_dp = plate["top"] - 1.6
+        x_dp_line = (res["heads"]["dp"][0][0] + res["heads"]["dp"][1][2]) / 2
+        half.box("m3", plate["left"] - 0.9, y_dp - 0.25, plate["left"], y_dp + 0.25)
+        stack_at(half, "m2", "m3", plate["left"] - 0.65, y_dp)
+        half.box("m2", x_dp_line - 0.13, y_dp - 0.13, plate["left"] - 0.65, y_dp + 0.13)
+        half.box("m2", x_dp_line - 0.13, y_dp - 0.13, x_dp_line + 0.13, levels["dp"])
+
+        # split-bias gates: each top plate out to the left on metal 4 and up to its pad on the chain
+        n_plate, p_plate = plate["a2n"], plate["a2p"]
+        x_n, x_p = pads_x, pads_x + 0.9
+        y_n = (n_plate[1] + n_plate[3]) / 2
+        y_p = (p_plate[1] + p_plate[3]) / 2
+        half.box("m4", x_n - 0.2, y_n - 0.2, n_plate[0] + 0.5, y_n + 0.2)
+        half.box("m4", x_n - 0.2, y_n - 0.2, x_n + 0.2, t1)
+        stack_at(half, "m2", "m4", x_n, t1)
+        half.box("m4", x_p - 0.2, y_p - 0.2, p_plate[0] + 0.5, y_p + 0.2)
+        half.box("m4", x_p - 0.2, y_p - 0.2, x_p + 0.2, t3 + 0.2)
+        half.box("m4", x_n, t3 - 0.2, x_p + 0.2, t3 + 0.2)
+        stack_at(half, "m2", "m4", x_n, t3)
+
+        # onb: line below the decoupling capacitor, column between gp and vbn up to the chain pad
+        stack_at(half, "m2", "m3", zone["onb"], lines["onb"])
+        column(half, zone["onb"], lines["onb"], t2)
+        stack_at(half, "m2", "m3", zone["onb"], t2)
+        half.box("m2", zone["onb"] - 0.185, t2 - 0.13, pads_x, t2 + 0.13)
 
         # gate line: resistor from vlodc, coupling capacitor above, line out through the top edge
         y_rb = chain_places["top"] + 0.9
@@ -818,44 +865,37 @@ def draw(path):
 
     # vlodc: replica switch to the decoupling capacitor, then up the axis to both gate-line resistors
     d.mim(-DECOUPLING_CAP / 2, y_cdec, DECOUPLING_CAP)
-    d.box("m3", -4.5, y_cdec + DECOUPLING_CAP, -3.5, y_pair + 0.25)
-    d.via_stack("m1", "m3", -4.5, y_pair - 0.25, -3.5, y_pair + 0.25)
     y_axis = y_cdec + DECOUPLING_CAP + 1.5
     d.box("m4", -0.25, y_cdec + DECOUPLING_CAP - 1.0, 0.25, y_axis + 0.5)
     d.via_stack("m3", "m4", -0.25, y_axis, 0.25, y_axis + 0.5)
     d.box("m3", -0.25, y_axis, 0.25, y_vl + 0.25)
     d.via_stack("m2", "m3", -0.25, y_vl - 0.25, 0.25, y_vl + 0.25)
-    x_vl, y_start = start["vlodc"]
-    d.box("m2", -0.25, y_start - 0.13, x_vl + 0.16, y_start + 0.13)
-    d.via_stack("m2", "m3", -0.25, y_start - 0.25, 0.25, y_start + 0.25)
 
-    # ONB to both chains and the start-up, ON to the tail switch
-    y_onb = logic_places["ntap"] + 0.8
-    x_chain_pad = chain_places["left"] + 0.3
-    d.box("m2", x_chain_pad - 0.25, y_onb - 0.13, -x_chain_pad + 0.25, y_onb + 0.13)
-    for x in (x_chain_pad, -x_chain_pad):
-        d.box("m2", x - 0.185, t2 - 0.14, x + 0.185, t2 + 0.14)
-        stack_at(d, "m2", "m3", x, y_onb)
-        d.box("via2", x - 0.1, t2 - 0.1, x + 0.1, t2 + 0.1)
-        d.box("m3", x - 0.25, y_onb - 0.25, x + 0.25, t2 + 0.25)
-    x_onb = logic_places["onb"]
+    # vlodc to the start-up from a tab on the decoupling capacitor's top plate
+    x_sl, y_sl = start["vlodc"]
+    x_drop = DECOUPLING_CAP / 2 + 2.0
+    d.box("m4", DECOUPLING_CAP / 2 - 1.0, y_sl - 0.25, x_drop + 0.25, y_sl + 0.25)
+    stack_at(d, "m2", "m4", x_drop, y_sl)
+    d.box("m2", x_drop, y_sl - 0.13, x_sl + 0.16, y_sl + 0.13)
+
+    # ONB from the decode to both chains and the start-up, ON to the tail switch
     t_logic = logic_places["tracks"]
+    x_onb = logic_places["onb"]
     d.via_stack("m1", "m3", x_onb - 0.25, t_logic[2] - 0.25, x_onb + 0.25, t_logic[2] + 0.25)
-    d.box("m3", x_onb - 0.25, t_logic[2] - 0.25, x_onb + 0.25, y_onb + 0.25)
-    stack_at(d, "m2", "m3", x_onb, y_onb)
+    column(d, x_onb, lines["onb"], t_logic[2])
+    stack_at(d, "m2", "m3", x_onb, lines["onb"])
     x_son, y_son = start["onb"]
+    d.box("m2", x_onb - 0.25, lines["onb"] - 0.13, x_son + 0.25, lines["onb"] + 0.13)
+    stack_at(d, "m2", "m3", x_son, lines["onb"])
+    column(d, x_son, lines["onb"], y_son)
     d.box("m2", x_son - 0.185, y_son - 0.14, x_son + 0.185, y_son + 0.14)
     d.box("via2", x_son - 0.1, y_son - 0.1, x_son + 0.1, y_son + 0.1)
-    d.box("m3", x_son - 0.25, y_son - 0.25, x_son + 0.25, y_onb + 0.25)
-    stack_at(d, "m2", "m3", x_son, y_onb)
     x_on = logic_places["on"]
-    x_switch, y_switch = pair["on"]
     d.via_stack("m1", "m3", x_on - 0.25, t_logic[2] - 0.25, x_on + 0.25, t_logic[2] + 0.25)
     d.box("m1", x_on - 0.25, t_logic[1] - 0.15, x_on + 0.25, t_logic[2])
-    d.box("m3", x_on - 0.25, y_switch - 0.25, x_on + 0.25, t_logic[2] + 0.25)
-    stack_at(d, "m2", "m3", x_on, y_switch)
-    via1_pad(d, x_switch, y_switch)
-    d.box("m2", x_on - 0.25, y_switch - 0.13, x_switch + 0.16, y_switch + 0.13)
+    column(d, x_on, t_logic[2], lines["on"])
+    stack_at(d, "m2", "m3", x_on, lines["on"])
+    d.box("m2", x_on - 0.25, lines["on"] - 0.13, -9.0, lines["on"] + 0.13)
 
     # static pins out to the left edge
     for name in ("en", "pd"):
