@@ -542,9 +542,21 @@ signoff/ifbuf.toml`` gives the figures below (``results/signoff_ifbuf.csv``), an
 ``ifbuf_sink_per_finger`` fault, which narrows the sinks in the schematic and the script alike,
 fails its follower_bias row there as well as iip3 in the petfold run:
 
-IFBUF_TABLE
+=========== ====================== ======================
+Corner      Gain (dB)              Follower current (mA)
+=========== ====================== ======================
+tt          -2.482 (-2.482)        0.702 (0.702)
+ss_cold     -2.914 (-2.885)        0.456 (0.468)
+ff_hot      -2.225 (-2.237)        0.979 (0.963)
+fs_cold     -2.386 (-2.357)        0.643 (0.665)
+sf_hot      -2.636 (-2.661)        0.723 (0.705)
+=========== ====================== ======================
 
-The schematic gives the same figures at tt and differs by up to 0.03 dB and 5% of current at the
+The figures in parentheses are from ``signoff sim signoff/ifbuf.toml block_ifbuf --schematic`` at
+the same corners. The rows gain_ifbuf (at least -3 dB) and follower_bias (at least 0.44 mA) hold at
+every corner.
+
+The schematic gives the same figures at tt and differs by up to 0.03 dB and 3.4% of current at the
 skewed corners. This is not wiring: a schematic run with each sink finger as its own instance
 reproduces the extracted figures, because the kit's corner models treat one w=20 nf=4 instance
 differently from four w=5 instances (``doc/failures/bias-layout-finger-corners.rst`` has the same
@@ -553,7 +565,57 @@ effect in the generators).
 LO buffer layout
 ----------------
 
-LOBUF_LAYOUT
+``layout/lobuf.py`` draws ``petfold_lobuf``, and ``make layout`` writes
+``build/gds/petfold_lobuf.gds``, 81.6 um by 80.1 um. The P and N paths are mirrored about one
+vertical axis: each half is drawn once and reflected, from the input MIM at the outer edge through
+its resistor bank, its half of the pair, the split-bias stage, the pre-drivers and the last stage,
+to Rb and Cc, and both Cc sit side by side at the axis with the gate lines leaving on one side.
+The bands run from the bottom: the Vlodc replica with the decode and the replica start-up beside
+it, Vlodc's decoupling MIM, the pair with its tail and the split-bias coupling MIMs, the inverter
+chain, the gate-line resistors and the coupling capacitors.
+
+=============== ====================================================== ==========================
+Devices         Arrangement                                            Note
+=============== ====================================================== ==========================
+xm1a, xm1b      two fingers each, one side of the axis each, above     mirrored
+                the shared tail and tail switch
+xc2np to xc2pn  bottom plates on one metal 3 plate on dp or dn, next   the high-impedance gates
+                to the pair                                            keep only the top plates
+xmrn, xmrp      the copies of M1 and M3 at the same end of the nmos    at 1/6 of M1 and M3
+                and pmos rows, one above the other
+xmpd, xmpo      one row, a finger of each in turn, eight each, with    l=0.5
+                a dummy at each end
+xmnat           the native diode inside its thick-oxide (hvi) and      nfet_03v3_nvt
+                native (lvid) markers
+=============== ====================================================== ==========================
+
+The ``block_lobuf`` bench drives the buffer from the 50 ohm LO sources of the other benches, loads
+the gate lines with the core's schematic and the wire-load estimates of ``cells/petfold.spice``, and
+takes VBN and VBP from the generators' schematics. Figures from ``signoff run signoff/lobuf.toml``
+on the extracted buffer (capacitance only), with ``signoff sim signoff/lobuf.toml block_lobuf
+--schematic`` in parentheses:
+
+=========== ================ ================ ================ ================
+Corner      Gate swing (V)   Duty             Vlodc (V)        Supply (mA)
+=========== ================ ================ ================ ================
+tt          0.616 (0.607)    0.538 (0.498)    1.023 (1.022)    1.895 (1.762)
+ss_cold     0.018 (0.560)    none (0.440)     1.043 (1.043)    0.583 (1.318)
+ff_hot      0.589 (0.582)    0.524 (0.513)    1.001 (0.997)    2.341 (2.133)
+fs_cold     0.690 (0.684)    0.527 (0.497)    1.151 (1.153)    1.973 (1.835)
+sf_hot      0.547 (0.535)    0.550 (0.491)    0.894 (0.891)    1.730 (1.629)
+=========== ================ ================ ================ ================
+
+The wiring adds 13.9 fF to each pair output, 8.3 fF and 9.0 fF to the split-bias gate nodes,
+12.7 fF to each last-stage output and 6.4 fF to each gate line, and 37 fF to Vlodc, where it adds
+to the decoupling MIM. Vlodc moves by at most 4 mV, since the replica carries DC only. The chain
+draws 7 to 10% more current through the wiring it charges. At ss, -25 C and 1.35 V the extracted
+chain does not switch: the split-bias output reaches only 0.03 to 0.96 V against the pair output's
+reduced swing, and the pre-drivers, with almost no overdrive at their trip point at that corner,
+pass only edges near the rails. Three attempts are recorded in
+``doc/failures/lobuf-layout-gate-swing.rst``. The gate_pp and gate_duty rows stay open in
+``signoff/pending``, and ``signoff/petfold.toml`` runs the LO buffer as its schematic, so every
+row of the mixer runs with the core, both generators and the IF buffer extracted and the LO buffer
+from its schematic.
 
 Model
 -----

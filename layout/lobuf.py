@@ -554,7 +554,6 @@ def replica(d, y_top, x_left, reach):
         d.box(layer, target["left"] - 0.5, bottom_c - 0.72, target["right"] + 0.5, top_c + 0.72)
     y_ptap_low = bottom_c - 1.3
 
-    # wells and taps
     # wells and taps, the taps reaching the supply columns at both sides
     right = max(mirror["right"], switch["right"], target["right"] + 0.5)
     ntap_x, ptap_x = reach
