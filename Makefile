@@ -3,6 +3,8 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/petfold.toml
+# the netlists that the layout keys of $(CONFIG) select, stated in every record it writes
+NETLISTS := netlists: LO buffer schematic, core, generators and IF buffer extracted
 BENCHES := gain lowif offset op startup modes noise bias devices lobuf twotone
 JOBS ?= 3
 LEVELS := -40,-30,-25,-20,-17,-14,-11,-8,-5
@@ -65,7 +67,7 @@ COMPRESSION_RUN := build/compression
 # still leaves its figure; a missing figure makes the table garbled and fails here.
 compression:
 	@mkdir -p $(COMPRESSION_RUN)
-	@echo "# written by make compression: signoff sim $(CONFIG) gain --corner $(subst $(space),$(comma),$(COMPRESSION_CORNERS)) --at loamp=1 --at prf_dbm=$(LEVELS), on transistors (extracted core, other blocks schematic)" > results/compression.txt
+	@echo "# written by make compression: signoff sim $(CONFIG) gain --corner $(subst $(space),$(comma),$(COMPRESSION_CORNERS)) --at loamp=1 --at prf_dbm=$(LEVELS), on transistors ($(NETLISTS))" > results/compression.txt
 	@$(SIGNOFF) sim $(CONFIG) gain -j $(JOBS) --corner $(subst $(space),$(comma),$(COMPRESSION_CORNERS)) \
 	  --at loamp=1 --at prf_dbm=$(LEVELS) --out $(COMPRESSION_RUN)/sim > $(COMPRESSION_RUN)/sim.log || true
 	@status=0; \
@@ -88,7 +90,7 @@ OFFSET_RUN := build/offset_seeds
 offset-seeds:
 	@mkdir -p $(OFFSET_RUN)
 	@command="signoff sim $(CONFIG) offset --corner tt --samples $(SEEDS)"; \
-	echo "# written by make offset-seeds: $$command, extracted core, other blocks schematic" > results/offset_seeds.txt; \
+	echo "# written by make offset-seeds: $$command ($(NETLISTS))" > results/offset_seeds.txt; \
 	$(SIGNOFF) sim $(CONFIG) offset -j $(JOBS) --corner tt --samples $(SEEDS) --out $(OFFSET_RUN)/sim > $(OFFSET_RUN)/sim.log; \
 	status=$$?; \
 	$(PYTHON) benches/seeds.py $(OFFSET_RUN)/sim/spec/offset $(SEEDS) >> results/offset_seeds.txt 2>&1 || status=1; \
@@ -135,7 +137,7 @@ SPECTRUM_RUN := build/twotone_spectrum
 
 twotone-spectrum: $(MODEL_BUILD)/petfold_drive.vvp
 	@mkdir -p $(SPECTRUM_RUN)
-	@echo "# written by make twotone-spectrum: signoff sim $(CONFIG) twotone --corner tt (extracted core, other blocks schematic) and vvp $(MODEL_BUILD)/petfold_drive.vvp +params=$(MODEL_PARAMS) $(TWOTONE) +prf_dbm=-25 (model), then benches/ifspectrum.py, peak amplitude of IFP - IFN" > results/twotone_spectrum_tt.txt
+	@echo "# written by make twotone-spectrum: signoff sim $(CONFIG) twotone --corner tt ($(NETLISTS)) and vvp $(MODEL_BUILD)/petfold_drive.vvp +params=$(MODEL_PARAMS) $(TWOTONE) +prf_dbm=-25 (model), then benches/ifspectrum.py, peak amplitude of IFP - IFN" > results/twotone_spectrum_tt.txt
 	@$(SIGNOFF) sim $(CONFIG) twotone --corner tt -j 1 --out $(SPECTRUM_RUN)/sim > $(SPECTRUM_RUN)/sim.log || true
 	@status=0; \
 	vvp -n $(MODEL_BUILD)/petfold_drive.vvp +params=$(MODEL_PARAMS) $(TWOTONE) +prf_dbm=-25 +record=$(SPECTRUM_RUN)/model.txt > $(SPECTRUM_RUN)/model.log 2>&1 \
@@ -161,8 +163,9 @@ record:
 	  stamp=$$(date -u -r $(RUNS)/$$name/report.json '+%Y-%m-%d %H:%M UTC'); \
 	  verdict=$$($(PYTHON) -c "import json, sys; print(json.load(open(sys.argv[1]))['verdict'])" $(RUNS)/$$name/report.json) || exit 1; \
 	  echo "$$name $$verdict $$stamp" >> results/verdicts.txt; \
-	  { echo "# copied by make record from $(RUNS)/$$name/spec, written by signoff run signoff/$$name.toml at $$stamp, verdict $$verdict"; cat $(RUNS)/$$name/spec/values.csv; } > results/signoff_$$name.csv; \
-	  { echo "<!-- copied by make record from $(RUNS)/$$name/spec, written by signoff run signoff/$$name.toml at $$stamp, verdict $$verdict -->"; cat $(RUNS)/$$name/spec/table.md; } > results/signoff_$$name.md; \
+	  netlists=$$([ $$name = petfold ] && echo "$(NETLISTS)" || echo "netlists: the drawn block extracted, the rest of its bench schematic"); \
+	  { echo "# copied by make record from $(RUNS)/$$name/spec, written by signoff run signoff/$$name.toml at $$stamp, verdict $$verdict ($$netlists)"; cat $(RUNS)/$$name/spec/values.csv; } > results/signoff_$$name.csv; \
+	  { echo "<!-- copied by make record from $(RUNS)/$$name/spec, written by signoff run signoff/$$name.toml at $$stamp, verdict $$verdict ($$netlists) -->"; cat $(RUNS)/$$name/spec/table.md; } > results/signoff_$$name.md; \
 	done
 	@cat results/verdicts.txt
 
@@ -172,14 +175,14 @@ FIVE_CORNERS := tt,ss_cold,ff_hot,fs_cold,sf_hot
 
 block-currents: setup layout
 	@mkdir -p build/block_currents
-	@status=0; { echo "# written by make block-currents: signoff sim $(CONFIG) lobuf --corner $(FIVE_CORNERS), every block extracted"; \
+	@status=0; { echo "# written by make block-currents: signoff sim $(CONFIG) lobuf --corner $(FIVE_CORNERS) ($(NETLISTS))"; \
 	  TIMEFORMAT='# CPU time %U s user and %S s system, %R s elapsed'; \
 	  time $(SIGNOFF) sim $(CONFIG) lobuf --corner $(FIVE_CORNERS) -j $(JOBS) --out build/block_currents || status=1; } > results/block_currents.txt 2>&1; \
 	cat results/block_currents.txt; exit $$status
 
 bias-seeds: setup layout
 	@mkdir -p build/bias_seeds
-	@status=0; { echo "# written by make bias-seeds: signoff sim $(CONFIG) bias --corner tt --samples 30, every block extracted"; \
+	@status=0; { echo "# written by make bias-seeds: signoff sim $(CONFIG) bias --corner tt --samples 30 ($(NETLISTS))"; \
 	  TIMEFORMAT='# CPU time %U s user and %S s system, %R s elapsed'; \
 	  time $(SIGNOFF) sim $(CONFIG) bias --corner tt --samples 30 -j $(JOBS) --out build/bias_seeds || status=1; } > results/bias_seeds.txt 2>&1; \
 	cat results/bias_seeds.txt; exit $$status
@@ -261,7 +264,7 @@ model-params:
 	@mkdir -p model/params
 	@status=0; \
 	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) --out $(MODEL_RUNS) || status=1; \
-	echo "# written by make model-params: $(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS), on transistors (extracted core, other blocks schematic) and the model in Icarus; generated, do not edit" > results/model.txt; \
+	echo "# written by make model-params: $(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS), on transistors ($(NETLISTS)) and the model in Icarus; generated, do not edit" > results/model.txt; \
 	echo "corner $(MODEL_FIGURES)" >> results/model.txt; \
 	for corner in $(subst $(comma), ,$(MODEL_CORNERS)); do \
 	  run=$(MODEL_RUNS)/spec/model/$$corner; \

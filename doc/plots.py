@@ -1,6 +1,7 @@
 import csv
 import math
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -43,6 +44,15 @@ def read_lines(name):
     if not lines or not lines[0].startswith(("# written by", "# copied by")):
         raise ResultsError(f"results/{name} does not start with the command that wrote it")
     return lines[0], lines[1:]
+
+
+def netlists(name):
+    """The netlists that the record's header names, as 'netlists: ...' inside parentheses."""
+    first, _ = read_lines(name)
+    found = re.search(r"\(netlists: ([^)]*)\)", first)
+    if found is None:
+        raise ResultsError(f"results/{name} does not say which netlists it ran")
+    return found.group(1)
 
 
 def named_figure(tokens, name, where):
@@ -202,7 +212,7 @@ def save(plot, name):
 def plot_compression():
     curves = read_compression()
     plot = figure("Drawn by doc/plots.py from results/compression.txt (make compression): "
-                  "gain bench, extracted core, other blocks schematic.")
+                  f"gain bench, {netlists('compression.txt')}.")
     axes = plot.add_axes([0.12, 0.19, 0.84, 0.71])
     for corner in COMPRESSION_CORNERS:
         points, p1db = curves[corner]
@@ -228,7 +238,7 @@ def plot_corners():
 
     note = "model figures not recorded yet" if model is None else "model from results/model.txt"
     plot = figure(f"Drawn by doc/plots.py from results/signoff_petfold.csv, {first.split('written by ')[-1]}.\n"
-                  f"Transistors: extracted core, other blocks schematic; {note}.")
+                  f"Transistors: {netlists('signoff_petfold.csv')}; {note}.")
     positions = range(len(CORNERS))
     for index, (title, figures, unit, row) in enumerate(
             (("Conversion gain", gain, "dB", "gain"), ("IIP3, two tones", iip3, "dBm", "iip3"))):
@@ -256,10 +266,11 @@ def plot_corners():
 def plot_spectrum():
     rows = read_spectrum()
     plot = figure("Drawn by doc/plots.py from results/twotone_spectrum_tt.txt (make twotone-spectrum).\n"
-                  f"Two tones of -25 dBm at 2.51 and 2.515 GHz at tt; a missing bar lies below {FLOOR_DBV} dBV.")
+                  f"Two tones of -25 dBm at 2.51 and 2.515 GHz at tt ({netlists('twotone_spectrum_tt.txt')}); "
+                  f"a missing bar lies below {FLOOR_DBV} dBV.")
     axes = plot.add_axes([0.12, 0.19, 0.84, 0.71])
     frequencies = [row[0] for row in rows]
-    for offset, column, label in ((-0.8, 1, "transistors (extracted core)"), (0.8, 2, "model")):
+    for offset, column, label in ((-0.8, 1, "transistors"), (0.8, 2, "model")):
         heights = [max(row[column], FLOOR_DBV) for row in rows]
         axes.bar([f + offset for f in frequencies], [h - FLOOR_DBV for h in heights], width=1.5,
                  bottom=FLOOR_DBV, label=label)
@@ -277,7 +288,7 @@ def plot_spectrum():
 def plot_offset():
     offsets, summary = read_seeds()
     plot = figure("Drawn by doc/plots.py from results/offset_seeds.txt (make offset-seeds): "
-                  "offset bench at tt, extracted core, other blocks schematic.")
+                  f"offset bench at tt, {netlists('offset_seeds.txt')}.")
     axes = plot.add_axes([0.12, 0.19, 0.84, 0.71])
     axes.hist(offsets, bins=30, color="tab:blue", edgecolor="white")
     axes.set_xlabel("differential IF offset, mV")
