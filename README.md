@@ -84,9 +84,11 @@ The tests that CI runs (the core layout, the measurement tests, the model testbe
 specification at every corner, and DRC, LVS and extraction of the drawn core. Its last line
 decides. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`, and `SIGNOFF FAIL` fails the run. The open items, with their measured
-figures, are in `signoff/pending`, which CI prints. It lists none in this release, and
-`signoff run --release` of `signoff/petfold.toml` and of `signoff/core.toml` both end with
-`SIGNOFF PASS` (2026-12-24).
+figures, are in `signoff/pending`, which CI prints. It now lists the drawn LO buffer's gate swing
+and duty at ss_cold, the mixer's rows running on the LO buffer's schematic until that is mended,
+and V1's minimum under mismatch (v1_min_mc), each with its best figure. The figures in the table
+above are from the petfold run made before the generators and the IF buffer were drawn, and have
+not been refreshed from a run with them extracted.
 
 | target | what it does |
 |---|---|
