@@ -115,12 +115,13 @@ Sources and runs
 
 Every figure names the run that made it and its source. The sources are these:
 
-- **extracted layout**: ``petfold_core`` (transconductor, quad and loads) simulated from its drawn
-  and extracted layout, capacitance only.
-- **extracted core**: the whole circuit with the core from its extracted layout and the LO buffer,
-  the generators and the IF buffer on their schematics, with estimated wire loads between the
-  blocks. Junction areas and perimeters are on every device.
-- **schematic**: every block on its schematic.
+- **extracted layout**: one drawn block simulated from its extracted layout, capacitance only,
+  in that block's own testbench.
+- **mixer**: the whole circuit with the core, both generators and the IF buffer from their
+  extracted layouts and the LO buffer from its schematic, with estimated wire loads between the
+  blocks. The drawn LO buffer does not yet switch at ss_cold (see Open items).
+- **extracted core, other blocks schematic**: the same, from runs made before the generators and
+  the IF buffer were drawn.
 - **model**: the real-number SystemVerilog model (see below).
 
 The runs are these:
@@ -128,10 +129,10 @@ The runs are these:
 ===================== ======================================================================== ==================================
 Run                   Command                                                                  Record
 ===================== ======================================================================== ==================================
-petfold run           ``signoff run signoff/petfold.toml``                                     ``results/signoff_values.csv``,
-                                                                                               ``results/signoff_table.md``
-core run              ``signoff run signoff/core.toml``                                        the core's figures in the design
-                                                                                               notes
+petfold run           ``signoff run signoff/petfold.toml``                                     ``results/signoff_petfold.csv``,
+                                                                                               ``results/signoff_petfold.md``
+core, lobuf, bias and ``signoff run signoff/NAME.toml``, one drawn block alone                 ``results/signoff_NAME.csv``,
+ifbuf runs                                                                                     ``results/signoff_NAME.md``
 make compression      the gain bench at RF levels from -40 to -5 dBm at tt, ss_cold, ff_hot    ``results/compression.txt``
                       and fs_cold
 make offset-seeds     the offset bench over 300 mismatch seeds at tt                           ``results/offset_seeds.txt``
@@ -141,19 +142,19 @@ make model-sweep      the model's record driver with two tones from -40 to -5 dB
 make twotone-spectrum the twotone bench at tt and the model with the same tones                ``results/twotone_spectrum_tt.txt``
 ===================== ======================================================================== ==================================
 
-The sign-off tool calls the state of every row of the petfold run "met on the schematic", and its
-``values.csv`` writes "schematic" in the netlist column, because not every block is drawn. The
-core in that run is nevertheless simulated from its extracted layout. ``make record`` copies the
-last table of a petfold run into ``results/`` with a first line that names the command and the
-time of the run. The table recorded today is from the petfold run of 2026-12-24 03:00 UTC, made
-with the present cells, testbench decks, model and layout script.
+The petfold run and the four block runs in ``results/`` are those of ``make test`` on a clean
+clone at 2026-12-24 16:03 UTC, copied by ``make record``, with their verdicts in
+``results/verdicts.txt``. The sign-off tool calls the state of every row of the petfold run "met on
+the schematic" because the LO buffer is not extracted there. The compression, 300-seed,
+model-params and spectrum records were made before the generators and the IF buffer were drawn and
+have not been repeated since.
 
 Performance
 -----------
 
 Typical is tt at 1.5 V and 27 C. Worst is the least favourable figure over the five corners, and
 for V1 and start-up over every process corner across the temperature and supply box. Rows on 30
-seeds are mismatch samples at tt with fixed seeds 1 to 30.
+seeds are mismatch samples with fixed seeds 1 to 30.
 
 .. list-table::
    :header-rows: 1
@@ -168,202 +169,256 @@ seeds are mismatch samples at tt with fixed seeds 1 to 30.
      - State
    * - conversion gain
      - at least 9 dB at tt, 5 dB at every corner
-     - 12.32 dB
-     - 11.12 dB (sf_hot)
-     - extracted core
+     - 12.18 dB
+     - 10.91 dB (sf_hot)
+     - mixer
      - petfold run, gain
      - met
    * - gain with the LO 3 dB weaker
      - at least 5 dB
-     - 12.29 dB
-     - 11.06 dB (sf_hot)
-     - extracted core
+     -
+     - 10.93 dB (sf_hot)
+     - mixer
      - petfold run, gain
+     - met
+   * - gain at the 2 MHz IF
+     - at least 9 dB at tt, 5 dB at tt and ss_cold
+     - 12.21 dB
+     - 11.09 dB (ss_cold)
+     - mixer
+     - petfold run, lowif
+     - met
+   * - 2 MHz gain against the 10 MHz gain of the same run
+     - within 0.5 dB
+     - 0.030 dB
+     - 0.040 dB (ss_cold)
+     - mixer
+     - petfold run, lowif
      - met
    * - input 1 dB compression point
      - none
      - -12.57 dBm
      - -13.54 dBm (ss_cold)
-     - extracted core
+     - extracted core, other blocks schematic
      - make compression
      - measured
    * - IIP3, two tones on transistors
      - at least -8 dBm
-     - -2.66 dBm
-     - -3.97 dBm (ss_cold)
-     - extracted core
+     - -2.28 dBm
+     - -4.53 dBm (ss_cold)
+     - mixer
      - petfold run, twotone
      - met
    * - IIP3, two tones on the model
      - at least -8 dBm
-     - -2.73 dBm
-     - -3.93 dBm (ss_cold)
+     - -2.40 dBm
+     - -4.58 dBm (ss_cold)
      - model
      - petfold run, model
      - met
    * - model gain against transistor gain
      - within 1 dB at every corner
-     - 0.017 dB
-     - 0.017 dB (tt)
-     - model against extracted core
+     - 0.004 dB
+     - 0.011 dB (ss_cold)
+     - model against mixer
      - petfold run, model
      - met
    * - IF offset sigma, 30 seeds
      - at most 15 mV
-     - 2.61 mV
+     - 2.52 mV
      -
-     - extracted core
+     - mixer
      - petfold run, offset
      - met
    * - IF offset sigma, 300 seeds
      - none (the limit is on 30 seeds)
      - 2.39 mV
      - 5.91 mV (seed 277)
-     - extracted core
+     - extracted core, other blocks schematic
      - make offset-seeds
      - measured
    * - IF offset without mismatch
      - within 5 mV of zero
-     - 0.13 mV
-     - 0.17 mV (ff_hot)
-     - extracted core
+     - 0.012 mV
+     - -0.109 mV (ss_cold)
+     - mixer
      - petfold run, offset
      - met
    * - V1, average with the LO running
      - 0.2 to 0.6 V over the box
-     - 0.415 V
-     - 0.323 to 0.510 V
-     - extracted core
+     -
+     - 0.336 to 0.566 V
+     - mixer
      - petfold run, op
      - met
    * - V1, lowest at the LO crossings
+     - at least 0.2 V over the box
+     -
+     - 0.216 V (sf, -25 C, 1.35 V)
+     - mixer
+     - petfold run, op
+     - met
+   * - V1, lowest at the LO crossings, 30 seeds at sf, -25 C, 1.35 V
      - at least 0.2 V
-     - 0.337 V
-     - 0.253 V (sf_hot)
-     - extracted core
+     -
+     - 0.174 V (seed 19)
+     - mixer
+     - petfold run, op
+     - open
+   * - replica start-up injector, share of the mirror current
+     - at most 1% over the box and 30 seeds
+     -
+     - 5.2e-5 %
+     - mixer
      - petfold run, op
      - met
    * - switch drain headroom
      - at least 0.27 V at 1.35 V
      -
-     - 0.573 V (ss_cold)
-     - extracted core
+     - 0.492 V (ss_cold)
+     - mixer
      - petfold run, op
      - met
    * - supply current, LO running
      - at most 7 mA at tt
-     - 6.61 mA
+     - 6.989 mA
      -
-     - extracted core
+     - mixer
      - petfold run, op
      - met
    * - standby current (EN low)
      - at most 0.6 mA at tt
      - 0.486 mA
      -
-     - extracted core
+     - mixer
      - petfold run, modes
      - met
    * - power-down current (PD high)
      - at most 2 uA at tt, 10 uA at every corner
-     - 0.014 uA
-     - 0.52 uA (ff_hot)
-     - extracted core
+     - 0.017 uA
+     - 0.67 uA (ff_hot)
+     - mixer
      - petfold run, modes
      - met
    * - start-up, Vrfdcn generator
      - at most 5 us
      -
-     - 0.43 us (ss_cold, -25 C, 1.35 V)
-     - extracted core
+     - 0.58 us (sf, -25 C, 1.35 V)
+     - mixer
      - petfold run, startup
      - met
    * - start-up, Vrfdcp generator
      - at most 5 us
      -
-     - 0.20 us (ss_cold, 70 C, 1.65 V)
-     - extracted core
+     - 0.42 us (ss, -25 C, 1.35 V)
+     - mixer
      - petfold run, startup
      - met
    * - start-up, Vlodc replica
      - at most 5 us
      -
-     - 0.48 us (ss_cold, -25 C, 1.35 V)
-     - extracted core
+     - 0.68 us (sf, -25 C, 1.35 V)
+     - mixer
      - petfold run, startup
      - met
    * - In - Ip per side, 30 seeds
      - at least 0.5 mA
      -
-     - 0.95 mA
-     - extracted core
+     - 1.11 mA
+     - mixer
      - petfold run, offset
      - met
    * - V1 over 30 seeds
      - 0.2 to 0.6 V
      -
-     - 0.359 to 0.445 V
-     - extracted core
+     - 0.424 to 0.485 V
+     - mixer
      - petfold run, offset
      - met
    * - DSB noise figure, an estimate from .noise (stretch)
      - at most 14 dB
-     - 6.4 dB
-     - 7.7 dB (ss_cold)
-     - extracted core
+     - 6.7 dB
+     - 8.0 dB (ss_cold)
+     - mixer
      - petfold run, noise
      - met
    * - LO leakage at the RF port, 30 seeds (stretch)
      - at most -45 dBm
      -
-     - -65.1 dBm
-     - extracted core
+     - -63.6 dBm
+     - mixer
      - petfold run, offset
      - met
-   * - DRC and LVS of the core
+   * - DRC and LVS of every drawn block
      - zero errors, a match
      -
      -
      - extracted layout
-     - core run
+     - core, lobuf, bias and ifbuf runs
      - met
    * - V1 of the core alone
      - 0.2 to 0.6 V
      - 0.462 V
-     - 0.433 to 0.528 V
+     - 0.422 to 0.528 V
      - extracted layout
-     - core run, core
+     - core run
      - met
    * - C(V1) of the core alone
      - at most 300 fF
-     - 67.8 fF
-     - 79.2 fF (ss_cold)
+     - 178.6 fF
+     - 269.4 fF (sf_hot)
      - extracted layout
-     - core run, core
+     - core run
      - met
-
-Over the 300 seeds of ``make offset-seeds`` the IF offset has a mean of 0.23 mV and a sigma of
-2.39 mV, and its first 30 seeds give exactly the 2.61 mV of the petfold run. The same run keeps
-In - Ip at 0.92 mA or more on each side, V1 between 0.359 and 0.459 V, and the LO leakage at
--62.8 dBm or less.
-
-The compression sweep covers tt, ss_cold, ff_hot and fs_cold, not sf_hot. The 1 dB point is
-interpolated between RF levels 3 dB apart, and it is -12.28 dBm at ff_hot and -13.14 dBm at
-fs_cold. The core run holds only tt, ss_cold and ff_hot.
+   * - LO buffer gate swing
+     - at least 0.4 V
+     - 0.616 V
+     - 0.018 V (ss_cold)
+     - extracted layout
+     - lobuf run
+     - open
+   * - LO buffer gate duty
+     - 0.35 to 0.65
+     - 0.538
+     - none at ss_cold
+     - extracted layout
+     - lobuf run
+     - open
+   * - generator In - Ip
+     - 0.75 to 1.3 mA
+     - 1.078 mA
+     - 0.968 mA (ss_cold)
+     - extracted layout
+     - bias run
+     - met
+   * - IF buffer gain
+     - at least -3 dB
+     - -2.48 dB
+     - -2.91 dB (ss_cold)
+     - extracted layout
+     - ifbuf run
+     - met
+   * - IF follower current
+     - at least 0.44 mA
+     - 0.702 mA
+     - 0.456 mA (ss_cold)
+     - extracted layout
+     - ifbuf run
+     - met
 
 The noise figure is an estimate from .noise with the switches held at the two levels of the
 running LO, because ngspice has no periodic noise analysis. It omits the noise folded down from
-the LO harmonics and reads low. The stretch rows gate nothing. ``make crossings`` ran the op, startup, modes and gain benches at the crossings of
-the ranges that the five corners leave out, and every row held there (``results/crossings.txt``).
+the LO harmonics and reads low. The stretch rows gate nothing.
 
 Open items
 ----------
 
-Every row of the specification is met in the petfold run of 2026-12-24 03:00 UTC, and
-``signoff/pending`` lists no open item. The model rows there give the same figures as the
-model-params run: an IIP3 of -2.73 dBm at tt and -3.93 dBm at worst (ss_cold), against -2.66 and
--3.97 dBm from the transistor two-tone at the same corners, and a largest gain difference of
-0.017 dB (tt).
+``signoff/pending`` lists the open items, and CI prints it. The petfold run meets every locked row.
+V1's lowest point under mismatch at sf, -25 C and 1.35 V is 0.174 V at seed 19, with 10 of 60
+values under 0.2 V (``doc/failures/v1-minimum-mismatch.rst``). The drawn LO buffer does not switch
+at ss_cold on its extracted layout, so the mixer runs it from its schematic
+(``doc/failures/lobuf-layout-gate-swing.rst``). The supply current at tt is 6.989 mA against the
+7 mA limit.
 
 Two budgets of the design plan are not met and are not rows of the specification. The
 generators' current mismatch has a sigma of 5.6% for In and 7.9% for Ip against a budget of 3%,
@@ -381,7 +436,7 @@ Conversion gain against the available RF power at tt, ss_cold and ff_hot, from
 .. image:: corners.png
 
 Conversion gain and two-tone IIP3 at each corner against their limits. The transistor figures are
-from ``results/signoff_values.csv`` (petfold run, extracted core) and the model's from
+from ``results/signoff_petfold.csv`` (petfold run, mixer) and the model's from
 ``results/model.txt`` (model-params run).
 
 .. image:: twotone_spectrum.png

@@ -191,7 +191,7 @@ locked limits, unless another configuration is named.
      - The ``lowif`` bench runs RF tones at 2.502 and 2.51 GHz together and measures the 2 MHz and
        10 MHz gains over one 500 ns window after a 100 ns lead-in.
      - project rows gain_2mhz_typ, gain_2mhz and flatness_2mhz at tt and ss_cold
-     - met in the last petfold run, made before the LO buffer's latest resize and not repeated since
+     - met in the petfold run of ``results/signoff_petfold.csv``
    * - G2
      - ``signoff/core.toml`` ran three of the five corners.
      - minor
@@ -205,7 +205,7 @@ locked limits, unless another configuration is named.
      - A 90 fF MIM on each V1 node, the replica copies at 1/6 of M1 and M3, and a denser native
        target (``doc/failures/v1-minimum-mismatch.rst``, with three recorded attempts).
      - project rows v1_min over the box and v1_min_mc over 30 seeds at sf, -25 C, 1.35 V
-     - open: v1_min met over the box; v1_min_mc in ``signoff/pending`` (0.195 V at seed 16)
+     - open: v1_min met over the box (0.216 V); v1_min_mc in ``signoff/pending`` (0.174 V at seed 19)
    * - G4
      - The replica's start-up detector trips between 0.5 and 0.75 V, and no record showed the
        injector off at the running Vlodc of the same corner or under mismatch.
@@ -213,14 +213,14 @@ locked limits, unless another configuration is named.
      - The ``op`` bench drives copies of the injector and of the mirror diode from the block's own
        det and top nodes and prints the injector's share of the mirror current.
      - project rows injector_off over the box and injector_mc over 30 seeds
-     - met in the last petfold run, made before the LO buffer's latest resize and not repeated since
+     - met in the petfold run of ``results/signoff_petfold.csv``
    * - G5
      - The noise estimate held the switches at tt's gate levels at every corner.
      - minor
      - The ``noise`` bench runs the top level, reads the corner's own Vlodc and gate amplitude from a
        first transient, and then holds the gate lines at those levels.
      - row nf_dsb
-     - met in the last petfold run, made before the LO buffer's latest resize and not repeated since
+     - met in the petfold run of ``results/signoff_petfold.csv``
    * - G6
      - Several figures in the documents had no recorded run, some conditions were stated more
        widely than they were run, the 300-seed offset record held 599 of 600 side values, and the
@@ -230,7 +230,7 @@ locked limits, unless another configuration is named.
        generator mismatch have make targets that record their commands and CPU times; ``make`` and
        ``make test`` install the Python packages and draw the layouts first.
      - the records in ``results/``; the CI run on a clean clone
-     - open: the records of the drawn blocks are not yet written by ``make record``, and CI on a clean clone has not been run since the blocks were drawn
+     - open: ``make record`` keeps every configuration's run and verdict, and CI passed on a clean clone, but the block-current, generator-mismatch, 300-seed, compression and crossings records predate the drawn blocks
    * - M4
      - Once a leaf carries its layout key the testbenches simulate its extraction, so a planted
        fault that patches only the schematic would fail LVS instead of its row.
@@ -238,4 +238,4 @@ locked limits, unless another configuration is named.
      - Both circuit faults patch the schematic and the layout script alike and rebuild the
        layouts (``build = "make layout"``).
      - faults startup_injector (fails startup_n) and ifbuf_sink_per_finger (fails iip3)
-     - both caught in the last petfold run, with the generators and the IF buffer extracted
+     - both caught in the petfold run of ``results/verdicts.txt``, with the generators and the IF buffer extracted

@@ -47,9 +47,12 @@ def read_lines(name):
 
 
 def netlists(name):
-    """The netlists that the record's header names, as 'netlists: ...' inside parentheses."""
+    """The netlists that the record's header names in parentheses, with or without 'netlists: '."""
     first, _ = read_lines(name)
-    found = re.search(r"\(netlists: ([^)]*)\)", first)
+    found = re.search(r"\((?:netlists: )?([^()]*(?:extracted|schematic)[^()]*)\)", first)
+    if found is None:
+        # records written before the netlists were named in parentheses
+        found = re.search(r"(extracted [^()]*schematic)", first)
     if found is None:
         raise ResultsError(f"results/{name} does not say which netlists it ran")
     return found.group(1)

@@ -42,3 +42,8 @@ as its schematic, on which every row of the mixer is met. The chain after the pa
 whose output level is set by feedback at every corner (for example each pre-driver split-biased
 and AC-coupled, or a CML chain), and its current must come out of the 7 mA budget. That redesign
 goes with the LO buffer's input stage and phase-matching work of the I/Q pair.
+
+The resize of attempt 2 is also in the schematic that the mixer runs. In the petfold run of
+``results/signoff_petfold.csv`` the supply current at tt is 6.989 mA against 6.929 mA in the run
+before it, 11 uA under the 7 mA limit, and V1's minimum over the box fell from 0.243 V to 0.216 V
+(the earlier figures are from that run's log, which was not kept in ``results/``).

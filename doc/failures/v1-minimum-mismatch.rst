@@ -42,3 +42,9 @@ at tt is 6.93 mA, so the replica cannot grow further within the 7 mA limit, and 
 target shift would push V1's average over 0.6 V. The row v1_min_mc stays in ``signoff/pending``
 with its figure. Sigma(Vlodc) is 26 mV, well over the 8 mV that was aimed at, but 0.81 of it is
 the intended following of In - Ip.
+
+Later figure: after the LO buffer's second layout attempt (wider tail, wider split-bias pmos, see
+``doc/failures/lobuf-layout-gate-swing.rst``), the petfold run of ``results/signoff_petfold.csv``
+(LO buffer schematic, every other block extracted) gives V1's minimum over the box as 0.216 V and
+over the 30 seeds as 0.174 V at seed 19, with 10 of 60 values under 0.2 V. The change of the LO
+buffer is the only change between the two runs; its effect on V1's minimum has not been analysed.

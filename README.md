@@ -19,56 +19,76 @@ through nfet_01v8_lvt source followers.
  petfold_biasp --> VBP         constant-gm, sensing start-up
  EN, PD (static) --> every block
 
- petfold_core = petfold_gm + petfold_quad, the drawn block
+ petfold_core = petfold_gm + petfold_quad; every block is drawn
 ```
-
-![petfold_core layout](doc/core_layout.png)
 
 ## Results
 
-The figures come from two runs. "petfold run" is `signoff run signoff/petfold.toml`, in which the
-core is simulated from its extracted layout (capacitance only) and the other blocks from their
-schematics with estimated wire loads between the blocks; its table calls that state "met on the
-schematic" because not every block is drawn. "core run" is `signoff run signoff/core.toml`, the
-drawn core alone. The typical corner is tt, 1.5 V, 27 C. The worst case is over the five corners,
-and for v1 and the start-up rows over every process corner at -25/70 C and 1.35/1.65 V. The two
-model rows come from the `model` bench of the petfold run: the model in Icarus, with parameters
-fitted to transistor runs of the same corner (extracted core, other blocks schematic).
-`make model-params` runs the same bench at the five corners and keeps the fitted parameters in
-`model/params/`; it gives exactly the same model figures.
+Drawn blocks (`make picture`): the core, the LO buffer, the two generators and the IF buffer.
+
+![petfold_core layout](doc/core_layout.png)
+![petfold_lobuf layout](doc/lobuf_layout.png)
+![petfold_biasn layout](doc/biasn_layout.png)
+![petfold_biasp layout](doc/biasp_layout.png)
+![petfold_ifbuf layout](doc/ifbuf_layout.png)
+
+The figures come from the runs of `make test` on a clean clone on 2026-12-24 (16:03 UTC), copied
+by `make record` into `results/signoff_NAME.csv` and `.md`, with the verdicts in
+`results/verdicts.txt`. "petfold run" is `signoff run signoff/petfold.toml`: the core, both
+generators and the IF buffer are simulated from their extracted layouts (capacitance only) and the
+LO buffer from its schematic, with estimated wire loads between the blocks. Its table says "met on
+the schematic" because one leaf is not extracted. "core run", "lobuf run", "bias run" and "ifbuf
+run" are `signoff run signoff/NAME.toml`, each drawn block alone, extracted, in its own bench.
+The typical corner is tt, 1.5 V, 27 C. The worst case is over the five corners, and for v1, v1_min
+and the start-up rows over every process corner at -25/70 C and 1.35/1.65 V. The model rows come
+from the `model` bench of the petfold run: the model in Icarus, with parameters fitted to
+transistor runs of the same corner and netlists.
 
 | figure | limit | tt | worst | run and bench | source | state |
 |---|---|---|---|---|---|---|
-| conversion gain | 9 dB at tt, 5 dB at every corner | 12.32 dB | 11.12 dB (sf_hot) | petfold run, gain | extracted core | met |
-| gain with the LO 3 dB weaker | 5 dB at every corner | 12.29 dB | 11.06 dB (sf_hot) | petfold run, gain | extracted core | met |
-| IF offset sigma, 30 seeds | at most 15 mV | 2.61 mV | | petfold run, offset | extracted core | met |
-| mismatch-free IF offset | within 5 mV at every corner | 0.13 mV | 0.17 mV (ff_hot) | petfold run, offset | extracted core | met |
-| V1 | 0.2 to 0.6 V over the box | 0.415 V | 0.323 to 0.510 V | petfold run, op | extracted core | met |
-| V1 minimum | at least 0.2 V | 0.337 V | 0.253 V (sf_hot) | petfold run, op | extracted core | met |
-| switch drain headroom | at least 0.27 V at 1.35 V | | 0.573 V (ss_cold) | petfold run, op | extracted core | met |
-| supply current | at most 7 mA at tt | 6.61 mA | | petfold run, op | extracted core | met |
-| start-up, N generator | at most 5 us | | 0.43 us (ss_cold, -25 C, 1.35 V) | petfold run, startup | extracted core | met |
-| start-up, P generator | at most 5 us | | 0.20 us (ss_cold, 70 C, 1.65 V) | petfold run, startup | extracted core | met |
-| start-up, Vlodc replica | at most 5 us | | 0.48 us (ss_cold, -25 C, 1.35 V) | petfold run, startup | extracted core | met |
-| IIP3, two tones on transistors | at least -8 dBm | -2.66 dBm | -3.97 dBm (ss_cold) | petfold run, twotone | extracted core | met |
-| IIP3 on the model | at least -8 dBm | -2.73 dBm | -3.93 dBm (ss_cold) | petfold run, model | model | met |
-| model against transistor gain | within 1 dB | 0.017 dB | 0.017 dB (tt) | petfold run, model | model against extracted core | met |
-| In - Ip per side, 30 seeds | at least 0.5 mA | | 0.95 mA | petfold run, offset | extracted core | met |
-| V1 over 30 seeds | 0.2 to 0.6 V | | 0.359 to 0.445 V | petfold run, offset | extracted core | met |
-| standby current (EN low) | at most 0.6 mA at tt | 0.486 mA | | petfold run, modes | extracted core | met |
-| power-down current (PD high) | 2 uA at tt, 10 uA at every corner | 0.014 uA | 0.52 uA (ff_hot) | petfold run, modes | extracted core | met |
-| DSB noise figure (stretch, an estimate from .noise) | 14 dB | 6.4 dB | 7.7 dB (ss_cold) | petfold run, noise | extracted core | met |
-| LO leakage, 30 seeds (stretch) | -45 dBm | | -65.1 dBm | petfold run, offset | extracted core | met |
-| DRC, LVS of the core | zero errors, a match | | | core run | extracted layout | met |
-| V1 of the core alone | 0.2 to 0.6 V | 0.462 V | 0.433 to 0.528 V | core run, core | extracted layout | met |
-| C(V1) of the core alone | at most 300 fF | 67.8 fF | 79.2 fF (ss_cold) | core run, core | extracted layout | met |
+| conversion gain | 9 dB at tt, 5 dB at every corner | 12.18 dB | 10.91 dB (sf_hot) | petfold run, gain | LO buffer schematic, rest extracted | met |
+| gain with the LO 3 dB weaker | 5 dB at every corner | | 10.93 dB (sf_hot) | petfold run, gain | LO buffer schematic, rest extracted | met |
+| gain at the 2 MHz IF | 9 dB at tt, 5 dB at tt and ss_cold | 12.21 dB | 11.09 dB (ss_cold) | petfold run, lowif | LO buffer schematic, rest extracted | met |
+| 2 MHz gain against 10 MHz gain | within 0.5 dB | 0.030 dB | 0.040 dB (ss_cold) | petfold run, lowif | LO buffer schematic, rest extracted | met |
+| IF offset sigma, 30 seeds | at most 15 mV | 2.52 mV | | petfold run, offset | LO buffer schematic, rest extracted | met |
+| mismatch-free IF offset | within 5 mV at every corner | 0.012 mV | -0.109 mV (ss_cold) | petfold run, offset | LO buffer schematic, rest extracted | met |
+| V1 | 0.2 to 0.6 V over the box | | 0.336 to 0.566 V | petfold run, op | LO buffer schematic, rest extracted | met |
+| V1 minimum | at least 0.2 V over the box | | 0.216 V (sf, -25 C, 1.35 V) | petfold run, op | LO buffer schematic, rest extracted | met |
+| V1 minimum, 30 seeds at sf, -25 C, 1.35 V | at least 0.2 V | | 0.174 V (seed 19), 10 of 60 values under | petfold run, op | LO buffer schematic, rest extracted | open |
+| replica start-up injector, share of the mirror current | at most 1% over the box and 30 seeds | | 5.2e-5 % | petfold run, op | LO buffer schematic, rest extracted | met |
+| switch drain headroom | at least 0.27 V at 1.35 V | | 0.492 V (ss_cold) | petfold run, op | LO buffer schematic, rest extracted | met |
+| supply current | at most 7 mA at tt | 6.989 mA | | petfold run, op | LO buffer schematic, rest extracted | met |
+| start-up, N generator | at most 5 us | | 0.58 us (sf, -25 C, 1.35 V) | petfold run, startup | LO buffer schematic, rest extracted | met |
+| start-up, P generator | at most 5 us | | 0.42 us (ss, -25 C, 1.35 V) | petfold run, startup | LO buffer schematic, rest extracted | met |
+| start-up, Vlodc replica | at most 5 us | | 0.68 us (sf, -25 C, 1.35 V) | petfold run, startup | LO buffer schematic, rest extracted | met |
+| IIP3, two tones on transistors | at least -8 dBm | -2.28 dBm | -4.53 dBm (ss_cold) | petfold run, twotone | LO buffer schematic, rest extracted | met |
+| IIP3 on the model | at least -8 dBm | -2.40 dBm | -4.58 dBm (ss_cold) | petfold run, model | model | met |
+| model against transistor gain | within 1 dB | 0.004 dB | 0.011 dB (ss_cold) | petfold run, model | model against transistors | met |
+| In - Ip per side, 30 seeds | at least 0.5 mA | | 1.11 mA | petfold run, offset | LO buffer schematic, rest extracted | met |
+| V1 over 30 seeds | 0.2 to 0.6 V | | 0.424 to 0.485 V | petfold run, offset | LO buffer schematic, rest extracted | met |
+| standby current (EN low) | at most 0.6 mA at tt | 0.486 mA | | petfold run, modes | LO buffer schematic, rest extracted | met |
+| power-down current (PD high) | 2 uA at tt, 10 uA at every corner | 0.017 uA | 0.67 uA (ff_hot) | petfold run, modes | LO buffer schematic, rest extracted | met |
+| DSB noise figure (stretch, an estimate from .noise) | 14 dB | 6.7 dB | 8.0 dB (ss_cold) | petfold run, noise | LO buffer schematic, rest extracted | met |
+| LO leakage, 30 seeds (stretch) | -45 dBm | | -63.6 dBm | petfold run, offset | LO buffer schematic, rest extracted | met |
+| DRC, LVS of every drawn block | zero errors, a match | | | core, lobuf, bias and ifbuf runs | extracted layout | met |
+| V1 of the core alone | 0.2 to 0.6 V | 0.462 V | 0.422 to 0.528 V | core run | extracted layout | met |
+| C(V1) of the core alone | at most 300 fF | 178.6 fF | 269.4 fF (sf_hot) | core run | extracted layout | met |
+| LO buffer gate swing | at least 0.4 V | 0.616 V | 0.018 V (ss_cold) | lobuf run, block_lobuf | extracted layout | open |
+| LO buffer gate duty | 0.35 to 0.65 | 0.538 | none at ss_cold | lobuf run, block_lobuf | extracted layout | open |
+| generator currents In, Ip, In - Ip | 1.0 to 2.0, 0.15 to 0.9, 0.75 to 1.3 mA | 1.493, 0.415, 1.078 mA | 0.968 mA In - Ip (ss_cold) | bias run, block_bias | extracted layout | met |
+| IF buffer gain and follower current | at least -3 dB and 0.44 mA | -2.48 dB, 0.702 mA | -2.91 dB, 0.456 mA (ss_cold) | ifbuf run, block_ifbuf | extracted layout | met |
 
+The petfold run is `SIGNOFF OPEN` (v1_min_mc open), the lobuf run `SIGNOFF OPEN` (its gate swing
+and duty at ss_cold), and the core, bias and ifbuf runs `SIGNOFF PASS`. CI's `make test` took
+2704 s on 8 cores on that clean clone.
 The noise figure is an estimate from .noise with the switches held, as the design notes explain.
 `make crossings` ran each block's shortest bench at the crossings of the ranges (slow and cold with
 typical passives, fast and hot at 1.35 V, slow transistors with low passives, fast with high
-passives) and met every row there (`results/crossings.txt`). `make compression` puts the input
-1 dB compression point of each corner in `results/compression.txt`. The datasheet,
-`doc/datasheet.rst`, gives every figure with its source and run, and the plots drawn from `results/`.
+passives) and met every row there (`results/crossings.txt`), and `make compression` put the input
+1 dB compression point of each corner in `results/compression.txt`. Both were run with every block
+but the core from its schematic, before the other blocks were drawn, and have not been repeated
+since. The datasheet, `doc/datasheet.rst`, gives every figure with its source and run, and the
+plots drawn from `results/`.
 
 ## Use
 
@@ -76,29 +96,29 @@ The typical results (every testbench at tt):
 
     make
 
-The tests that CI runs (the core layout, the measurement tests, the model testbench, then both sign-off runs):
+The tests that CI runs (the layouts, the measurement tests, the model testbench, then the sign-off run of every configuration):
 
     make test
 
 `signoff` is a required tool: it is installed on the design machines and judges every row of the
-specification at every corner, and DRC, LVS and extraction of the drawn core. Its last line
+specification at every corner, and DRC, LVS and extraction of every drawn block. Its last line
 decides. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`, and `SIGNOFF FAIL` fails the run. The open items, with their measured
 figures, are in `signoff/pending`, which CI prints. It now lists the drawn LO buffer's gate swing
 and duty at ss_cold, the mixer's rows running on the LO buffer's schematic until that is mended,
-and V1's minimum under mismatch (v1_min_mc), each with its best figure. The figures in the table
-above are from the petfold run made before the generators and the IF buffer were drawn, and have
-not been refreshed from a run with them extracted.
+and V1's minimum under mismatch (v1_min_mc), each with its best figure.
 
 | target | what it does |
 |---|---|
-| `make layout` | draws the core with `layout/core.py` into `build/gds/petfold_core.gds`, with the klayout module of `$PYTHON_EXE` |
-| `make picture` | redraws `doc/core_layout.png` from that GDS |
+| `make layout` | draws the five blocks with `layout/core.py`, `lobuf.py`, `biasn.py`, `biasp.py` and `ifbuf.py` into `build/gds/`, with the klayout module of `$PYTHON_EXE` |
+| `make picture` | redraws the five layout pictures `doc/*_layout.png` from those GDS files |
 | `make compression` | sweeps the RF level through the gain bench at tt, ss_cold, ff_hot and fs_cold into `results/compression.txt` |
 | `make offset-seeds` | runs the offset bench over 300 mismatch seeds at tt into `results/offset_seeds.txt` |
 | `make model-sweep` | sweeps the level of two tones through the model at tt into `results/model_twotone_sweep.txt` |
 | `make twotone-spectrum` | writes the two-tone IF spectrum at tt of the transistors and of the model into `results/twotone_spectrum_tt.txt` |
-| `make record` | copies the table of the last `signoff run signoff/petfold.toml` into `results/signoff_values.csv` and `results/signoff_table.md` |
+| `make record` | copies the table of the last `signoff run` of every configuration into `results/signoff_NAME.csv` and `.md`, and the verdicts into `results/verdicts.txt` (`RUNS=` names another build folder) |
+| `make block-currents` | runs the `lobuf` bench, each block on its own supply, at the five corners into `results/block_currents.txt` |
+| `make bias-seeds` | runs the `bias` bench over 30 mismatch seeds at tt into `results/bias_seeds.txt` |
 | `make plots` | redraws the plots of the datasheet with `doc/plots.py` from `results/` |
 | `make crossings` | runs op, startup, modes and gain at the crossings of the ranges (`benches/crossings.toml`) into `results/crossings.txt` |
 | `make model-test` | runs the model's testbench in Icarus and Verilator on every parameter case (`doc/model.rst`) |
@@ -110,9 +130,9 @@ not been refreshed from a run with them extracted.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `petfold` with its wire-load estimates |
 | `benches/` | ngspice testbenches, the shared source and match includes, and the measurement scripts |
-| `layout/` | the klayout.db script that draws the core, and the script that draws its picture |
+| `layout/` | one klayout.db script for each drawn block, their shared drawing helpers, and the script that draws the pictures |
 | `model/` | the real-number model, its record driver and its testbench, and in `params/` the parameters that the model bench fitted at each corner |
-| `signoff/` | `petfold.toml`, the locked limits it includes, `core.toml` for the drawn core, and the pending list |
+| `signoff/` | `petfold.toml`, the locked limits it includes, one configuration for each drawn block alone (`core`, `lobuf`, `bias`, `ifbuf`), and the pending list |
 | `tests/` | tests of the measurement scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, its plots and `plots.py` that draws them, design notes, the design review table, the core layout picture and one note for each design failure |
 | `results/` | recorded sweeps, each with the command that wrote it |
