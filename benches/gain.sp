@@ -11,10 +11,12 @@
 
 .include benches/supply.inc
 
+* 10 ps steps, forty to an LO period, move the gain by under 0.02 dB against 5 ps
+* (results/step_comparison.txt)
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(emfp) v(emfn)
-tran 5p 200n 99n 5p
+tran 10p 200n 99n 10p
 let emfp = v(emfp)
 let emfn = v(emfn)
 let ifp = v(ifp)

@@ -16,7 +16,7 @@
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(emfp) v(emfn)
-tran 5p 600n 99n 5p
+tran 10p 600n 99n 10p
 let emfp = v(emfp)
 let emfn = v(emfn)
 let ifp = v(ifp)

@@ -17,7 +17,8 @@ MODEL_SOURCES = ("model/petfold.sv", "model/drive.sv")
 FRF = 2.51e9
 FLO = 2.5e9
 FIF = 10e6
-STEP = 5e-12
+# forty steps to a period of the short two-tone run's 2.53 GHz tone, as benches/intermod.py requires
+STEP = 9.8e-12
 WINDOW = 100e-9
 SOURCE_OHMS = 100.0
 

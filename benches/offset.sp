@@ -8,7 +8,7 @@
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(emfp) v(emfn) v(srcp) v(srcn) v(xdut.outp) v(xdut.outn) v(xdut.logp) v(xdut.logn) v(xdut.v1p) v(xdut.v1n) v(vdd)
-tran 5p 30n 19n 5p
+tran 10p 30n 19n 10p
 
 meas tran v1p avg v(xdut.v1p) from=20n to=30n
 meas tran v1n avg v(xdut.v1n) from=20n to=30n

@@ -13,10 +13,11 @@
 
 .include benches/supply.inc
 
+* 9.9 ps keeps forty steps to a period of the 2.515 GHz tone, which benches/intermod.py requires
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(emfp) v(emfn)
-tran 5p 300n 99n 5p
+tran 9.9p 300n 99n 9.9p
 let emfp = v(emfp)
 let emfn = v(emfn)
 let ifp = v(ifp)

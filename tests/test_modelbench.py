@@ -39,7 +39,7 @@ def test_gain_deck_is_the_gain_bench():
 
 def test_short_runs_save_the_whole_window():
     deck = modelbench.onetone_deck(ENV, -30)
-    assert "tran 5e-12 1.3e-07 2.9e-08 5e-12" in deck
+    assert "tran 9.8e-12 1.3e-07 2.9e-08 9.8e-12" in deck
     assert ".param prf_dbm=-30 loamp=1" in deck
 
 
