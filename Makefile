@@ -20,11 +20,11 @@ MODEL_JOBS ?= 1
 
 .PHONY: setup results test unit signoff block-currents bias-seeds compression crossings offset-seeds model-sweep twotone-spectrum record plots layout picture model-test model-params
 
-# signoff sim exits non-zero when a row misses, so every bench is run and the status comes last
+# every bench at tt at once, one simulation a core; signoff sim exits non-zero when a row misses
+CORES ?= $(shell nproc)
+
 results: setup layout
-	@status=0; \
-	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || status=1; done; \
-	exit $$status
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt -j $(CORES) --out build/results
 
 test: setup layout unit model-test signoff
 
