@@ -421,7 +421,8 @@ at ss_cold on its extracted layout, so the mixer runs it from its schematic
 7 mA limit.
 
 Two budgets of the design plan are not met and are not rows of the specification. The
-generators' current mismatch has a sigma of 5.6% for In and 7.9% for Ip against a budget of 3%,
+generators' current mismatch has a sigma of 4.3% for In and 7.3% for Ip against a budget of 3%
+(``results/bias_seeds.txt``, generators extracted),
 and the IF buffer draws 1.41 mA against a budget of 1.0 mA. The design notes give both figures and
 their reasons. The limits on In - Ip over 30 seeds and on the total supply current are met.
 

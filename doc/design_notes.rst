@@ -120,9 +120,9 @@ which cut its spread between the temperature ends from 1.51, measured on an earl
 loop in a study of the generator, to 1.30.
 
 The generators use unit devices of 20 um2 and more and an I R of about 0.12 V. The ``bias`` bench
-over 30 fixed mismatch seeds at tt (``signoff sim signoff/petfold.toml bias --corner tt --samples
-30``) gives a sigma of 5.6% for In, 7.9% for Ip and 0.095 mA for In - Ip, which includes the
-mismatch of the M1 and M3 copies themselves. The 3% budget of the plan is not met, because VBN is the gate voltage of a 0.15 um output diode that must match M1, and
+over 30 fixed mismatch seeds at tt with both generators extracted (``make bias-seeds``,
+``results/bias_seeds.txt``) gives a sigma of 0.064 mA (4.3%) for In, 0.030 mA (7.3%) for Ip and
+0.074 mA for In - Ip, which includes the mismatch of the M1 and M3 copies themselves. The 3% budget of the plan is not met, because VBN is the gate voltage of a 0.15 um output diode that must match M1, and
 3% would need about 1.1 mA in that diode. The budget's purpose holds: In - Ip stays above 0.5 mA
 at three sigma, and rows quad_mc and v1_mc check every one of 30 seeds.
 
