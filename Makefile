@@ -18,7 +18,7 @@ MODEL_RUNS := build/model-params
 # each corner's model bench runs four simulations at once
 MODEL_JOBS ?= 1
 
-.PHONY: setup results test unit signoff block-currents bias-seeds compression crossings offset-seeds model-sweep twotone-spectrum record plots layout picture model-test model-params
+.PHONY: setup results test unit signoff block-currents bias-seeds compression crossings offset-seeds lo-sensitivity model-sweep twotone-spectrum record plots layout picture model-test model-params
 
 # every bench at tt at once, one simulation a core; signoff sim exits non-zero when a row misses
 CORES ?= $(shell nproc)
@@ -81,6 +81,31 @@ compression:
 	  echo "$$corner $$(echo $$figures) $$(tr '\n' ' ' < $$table)" | tee -a results/compression.txt; \
 	  if [ $$code -ne 0 ] && [ $$code -ne 3 ]; then status=1; fi; \
 	done; \
+	exit $$status
+
+# the gain bench over the open-circuit LO level at every corner, from the 50 ohm LO sources and
+# through 1.5 kohm a side. a row missed at a low level is a figure like any other, so the sim's
+# status is not used. a run that printed no gain is listed, and its missing figure fails the table.
+LO_CORNERS ?= tt ss_cold ff_hot fs_cold sf_hot
+LO_LEVELS ?= 1,0.8,0.6,0.5,0.4,0.3,0.2
+LO_RESISTANCES := 50,1500
+LO_RUN := build/lo_sensitivity
+
+lo-sensitivity:
+	@mkdir -p $(LO_RUN)
+	@corners=$(subst $(space),$(comma),$(strip $(LO_CORNERS))); \
+	sweep="--corner $$corners --at loamp=$(LO_LEVELS) --at rlo=$(LO_RESISTANCES)"; \
+	{ echo "# written by make lo-sensitivity: signoff sim $(CONFIG) gain $$sweep ($(NETLISTS))"; \
+	  echo "# loamp is the open-circuit level of both LO sources (1 gives 600 mVp differential), rlo the resistance of each LO source in ohm."; \
+	  echo "# gains in dB at each loamp; least_loamp is the least level whose gain, and that of every level above it, is within 1 dB of the gain at loamp 1."; \
+	} > results/lo_sensitivity.txt; \
+	$(SIGNOFF) sim $(CONFIG) gain -j $(JOBS) $$sweep --out $(LO_RUN)/sim > $(LO_RUN)/sim.log 2>&1; \
+	$(PYTHON) benches/losweep.py $(LO_RUN)/sim/spec/gain --corners $$corners --levels $(LO_LEVELS) \
+	  --resistances $(LO_RESISTANCES) >> results/lo_sensitivity.txt 2> $(LO_RUN)/losweep.log; \
+	status=$$?; \
+	grep -E '^(gain |row |Not a sign-off|SIGNOFF)' $(LO_RUN)/sim.log | grep -v '^gain .*gain_db=' | sed 's/^/# /' >> results/lo_sensitivity.txt; \
+	sed 's/^/# /' $(LO_RUN)/losweep.log >> results/lo_sensitivity.txt; \
+	cat results/lo_sensitivity.txt; \
 	exit $$status
 
 # the offset bench over $(SEEDS) mismatch samples at tt. sample n has seed n, so the first 30 are
