@@ -18,7 +18,7 @@ MODEL_RUNS := build/model-params
 # each corner's model bench runs four simulations at once
 MODEL_JOBS ?= 1
 
-.PHONY: setup results test unit signoff block-currents bias-seeds compression crossings offset-seeds lo-sensitivity model-sweep twotone-spectrum record plots layout picture model-test model-params
+.PHONY: setup results test unit signoff block-currents bias-seeds compression crossings offset-seeds lo-sensitivity wake model-sweep twotone-spectrum record plots layout picture model-test model-params
 
 # every bench at tt at once, one simulation a core; signoff sim exits non-zero when a row misses
 CORES ?= $(shell nproc)
@@ -106,6 +106,38 @@ lo-sensitivity:
 	grep -E '^(gain |row |Not a sign-off|SIGNOFF)' $(LO_RUN)/sim.log | grep -v '^gain .*gain_db=' | sed 's/^/# /' >> results/lo_sensitivity.txt; \
 	sed 's/^/# /' $(LO_RUN)/losweep.log >> results/lo_sensitivity.txt; \
 	cat results/lo_sensitivity.txt; \
+	exit $$status
+
+# the wake bench at tt and ss_cold. a corner whose run failed, or whose IF had not settled, is
+# listed with the reason and makes the target fail.
+WAKE_CORNERS ?= tt ss_cold
+WAKE_FIGURES := wake_ns window_0_100_ns_db window_100_200_ns_db window_200_300_ns_db window_300_400_ns_db window_400_500_ns_db shortfall_0_100_ns_db shortfall_100_200_ns_db shortfall_200_300_ns_db shortfall_300_400_ns_db
+WAKE_RUN := build/wake
+
+wake:
+	@mkdir -p $(WAKE_RUN)
+	@corners=$(subst $(space),$(comma),$(strip $(WAKE_CORNERS))); \
+	{ echo "# written by make wake: signoff sim $(CONFIG) wake --corner $$corners ($(NETLISTS))"; \
+	  echo "# EN rises at 100 ns with the LO at loamp 1 and the RF at -40 dBm. Each window is a 100 ns projection of IFP - IFN onto 10 MHz after EN crosses half the supply, in dB against the last window (500 to 600 ns)."; \
+	  echo "# wake_ns is the start of the first window from which every window is within 0.5 dB of the last, and each shortfall is a window's distance below the last in dB."; \
+	  echo "corner $(WAKE_FIGURES)"; \
+	} > results/wake.txt; \
+	TIMEFORMAT='# CPU time %U s user and %S s system, %R s elapsed'; \
+	{ time $(SIGNOFF) sim $(CONFIG) wake -j $(JOBS) --corner $$corners --out $(WAKE_RUN)/sim > $(WAKE_RUN)/sim.log 2>&1; } 2> $(WAKE_RUN)/time.log; \
+	status=$$?; \
+	for corner in $(WAKE_CORNERS); do \
+	  log=$(WAKE_RUN)/sim/spec/wake/$$corner/post.log; row=$$corner; \
+	  for figure in $(WAKE_FIGURES); do \
+	    value=$$(sed -n "s/^$$figure = //p" $$log 2> /dev/null); \
+	    [ -n "$$value" ] || { row=""; break; }; \
+	    row="$$row $$value"; \
+	  done; \
+	  if [ -n "$$row" ]; then echo "$$row" >> results/wake.txt; \
+	  else echo "# $$corner gave no wake figures: $$(grep -m 1 -h '' $$log 2> /dev/null || grep -m 1 "^wake $$corner" $(WAKE_RUN)/sim.log)" >> results/wake.txt; status=1; fi; \
+	done; \
+	grep -E '^SIGNOFF' $(WAKE_RUN)/sim.log | sed 's/^/# /' >> results/wake.txt; \
+	cat $(WAKE_RUN)/time.log >> results/wake.txt; \
+	cat results/wake.txt; \
 	exit $$status
 
 # the offset bench over $(SEEDS) mismatch samples at tt. sample n has seed n, so the first 30 are

@@ -13,10 +13,13 @@ COLUMNS = {
     "flatness": ("ifp", "ifn", "emfp", "emfn"),
     "offset": ("ifp", "ifn", "lkp", "lkn"),
     "quad": ("outp", "outn", "logp", "logn", "supply"),
+    "wake": ("ifp", "ifn", "en"),
 }
 
-WINDOWS = {"gain": 100e-9, "flatness": 500e-9, "offset": 10e-9, "quad": 10e-9}
+WINDOWS = {"gain": 100e-9, "flatness": 500e-9, "offset": 10e-9, "quad": 10e-9, "wake": 100e-9}
 MIN_PHASES = 3
+# the four windows of the datasheet and the last one, which they are judged against
+MIN_WAKE_WINDOWS = 5
 # a differential gate swing below this cannot switch the quad
 MIN_SWING = 0.1
 
@@ -82,7 +85,7 @@ def read_record(path, names):
     return record
 
 
-def last_window(time, window, frequencies):
+def check_periods(window, frequencies):
     if window <= 0:
         raise MeasurementError("the window must be positive")
     for frequency in frequencies:
@@ -91,14 +94,9 @@ def last_window(time, window, frequencies):
             raise MeasurementError(
                 f"a {window:g} s window holds {cycles:g} periods of {frequency:g} Hz, not a whole number")
 
-    t1 = time[-1]
-    t0 = t1 - window
-    if t0 < time[0] - 1e-9 * window:
-        raise MeasurementError(
-            f"the record spans {t1 - time[0]:g} s, shorter than the {window:g} s window")
-    t0 = max(t0, time[0])
 
-    inside = time[time > t0]
+def check_steps(time, t0, t1, frequencies):
+    inside = time[(time > t0) & (time <= t1)]
     if len(inside) + 1 < MIN_POINTS:
         raise MeasurementError(f"the window holds {len(inside) + 1} points, at least {MIN_POINTS} are needed")
     # the trapezoidal projection stays within 0.01 dB of a clean tone up to an eighth of its period
@@ -107,6 +105,17 @@ def last_window(time, window, frequencies):
     if largest > limit * (1 + 1e-9):
         raise MeasurementError(
             f"the largest time step in the window is {largest:g} s, more than {limit:g} s")
+
+
+def last_window(time, window, frequencies):
+    check_periods(window, frequencies)
+    t1 = time[-1]
+    t0 = t1 - window
+    if t0 < time[0] - 1e-9 * window:
+        raise MeasurementError(
+            f"the record spans {t1 - time[0]:g} s, shorter than the {window:g} s window")
+    t0 = max(t0, time[0])
+    check_steps(time, t0, t1, frequencies)
     return t0, t1
 
 
@@ -183,6 +192,59 @@ def measure_offset(record, flo, window, rsource):
     }
 
 
+def rising_edge(time, signal):
+    # the first crossing of half the final level, interpolated between samples
+    half = signal[-1] / 2
+    if signal[-1] <= 0:
+        raise MeasurementError("EN ends low, so the record holds no wake")
+    if signal[0] >= half:
+        raise MeasurementError("EN is already high where the record starts")
+    after = np.flatnonzero(signal >= half)[0]
+    before = after - 1
+    return time[before] + (half - signal[before]) * (time[after] - time[before]) / (signal[after] - signal[before])
+
+
+def measure_wake(record, fif, frf, flo, window, tolerance_db):
+    # the IF tone over successive windows after EN rises, each against the last. the wake time is
+    # the start of the first window from which every window is within tolerance of the last.
+    time = record["time"]
+    frequencies = (fif, frf, flo)
+    check_periods(window, frequencies)
+    start = rising_edge(time, record["en"])
+    count = int((time[-1] - start) / window * (1 + 1e-9))
+    if count < MIN_WAKE_WINDOWS:
+        raise MeasurementError(
+            f"the record holds {count} windows of {window:g} s after EN rises, at least {MIN_WAKE_WINDOWS} are needed")
+
+    difference = record["ifp"] - record["ifn"]
+    amplitudes = []
+    for index in range(count):
+        t0 = start + index * window
+        t1 = min(t0 + window, time[-1])
+        check_steps(time, t0, t1, frequencies)
+        amplitudes.append(tone_amplitude(time, difference, fif, t0, t1))
+    if amplitudes[-1] <= 0:
+        raise MeasurementError("the IF is exactly zero in the last window")
+    levels = [20 * math.log10(amplitude / amplitudes[-1]) if amplitude > 0 else -math.inf
+              for amplitude in amplitudes]
+
+    settled = count - 1
+    while settled > 0 and abs(levels[settled - 1]) <= tolerance_db:
+        settled -= 1
+    if settled == count - 1:
+        raise MeasurementError(
+            f"the IF has not settled, the window before the last is {levels[-2]:.2f} dB from it")
+
+    nanoseconds = window * 1e9
+    figures = []
+    for index, level in enumerate(levels):
+        figures.append((f"window_{index * nanoseconds:g}_{(index + 1) * nanoseconds:g}_ns_db", level))
+    figures.append(("wake_ns", settled * nanoseconds))
+    for index, level in enumerate(levels[:MIN_WAKE_WINDOWS - 1]):
+        figures.append((f"shortfall_{index * nanoseconds:g}_{(index + 1) * nanoseconds:g}_ns_db", -level))
+    return figures
+
+
 def phase_ends(on, time, shortest):
     # last sample of every run of on that lasts at least shortest, so that a peak coupled onto
     # an edge does not count as a phase
@@ -248,6 +310,7 @@ def parse_arguments(argv):
     parser.add_argument("--window", type=float, help="window at the end of the record in s")
     parser.add_argument("--rsource", type=float, default=50.0, help="RF source resistor in ohm")
     parser.add_argument("--rl", type=float, default=299.3, help="nominal load resistance of one side in ohm")
+    parser.add_argument("--tolerance", type=float, default=0.5, help="settling band of wake in dB")
     return parser.parse_args(argv)
 
 
@@ -264,6 +327,8 @@ def main(argv=None):
         if min(arguments.fif, arguments.frf, arguments.fif2, arguments.frf2, arguments.flo,
                arguments.rsource, arguments.rl) <= 0:
             raise MeasurementError("frequencies and resistors must be positive")
+        if arguments.tolerance <= 0:
+            raise MeasurementError("the settling band must be positive")
         record = read_record(path, COLUMNS[arguments.mode])
         if arguments.mode == "gain":
             figures = measure_gain(record, arguments.fif, arguments.frf, arguments.flo, window).items()
@@ -272,6 +337,8 @@ def main(argv=None):
                                        arguments.flo, window).items()
         elif arguments.mode == "offset":
             figures = measure_offset(record, arguments.flo, window, arguments.rsource).items()
+        elif arguments.mode == "wake":
+            figures = measure_wake(record, arguments.fif, arguments.frf, arguments.flo, window, arguments.tolerance)
         else:
             figures = measure_quad(record, arguments.flo, window, arguments.rl)
     except MeasurementError as error:

@@ -315,3 +315,103 @@ def test_window_of_partial_periods_fails(tmp_path, offset_grid):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "whole number" in result.stderr
+
+
+WAKE_START = 100.05e-9
+
+
+def wake_columns(time, amplitudes, vdd=1.5):
+    # one amplitude for each 100 ns window after EN crosses half the supply, and a dc step at the edge
+    en = vdd * np.clip((time - 100e-9) / 0.1e-9, 0, 1)
+    index = np.clip(np.floor((time - WAKE_START) / 100e-9), 0, len(amplitudes) - 1).astype(int)
+    awake = time >= WAKE_START
+    amplitude = np.where(awake, np.asarray(amplitudes)[index], 0.5e-3)
+    wanted = amplitude * np.cos(2 * np.pi * FIF * (time - WAKE_START) + 0.6)
+    unwanted = (40e-3 * np.cos(2 * np.pi * FLO * time + 1.1) * awake
+                + 5e-3 * np.cos(2 * np.pi * FRF * time + 0.7)
+                + np.where(awake, 3e-3, -20e-3))
+    return {
+        "ifp": 1.05 + (wanted + unwanted) / 2,
+        "ifn": 1.05 - (wanted + unwanted) / 2,
+        "en": en,
+    }
+
+
+@pytest.fixture(scope="module")
+def wake_grid():
+    time = uneven_grid(702e-9, seed=17)
+    return time[time >= 95e-9]
+
+
+@pytest.mark.parametrize("ratios, wake_ns", [
+    ([0.1, 0.5, 0.9, 0.97, 1.0, 1.0], 300),
+    ([0.1, 0.3, 0.6, 0.8, 0.95, 1.0], 400),
+    ([0.96, 1.02, 0.99, 1.0, 1.0, 1.0], 0),
+])
+def test_wake_known_answer(tmp_path, wake_grid, ratios, wake_ns):
+    amplitudes = [10e-3 * ratio for ratio in ratios]
+    path = write_record(tmp_path / "wake.txt", wake_grid, wake_columns(wake_grid, amplitudes))
+    result = run("wake", "--file", str(path))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    expected = [20 * math.log10(ratio) for ratio in ratios]
+    windows = [values[f"window_{start}_{start + 100}_ns_db"] for start in range(0, 600, 100)]
+    assert windows == pytest.approx(expected, abs=0.02)
+    assert values["wake_ns"] == wake_ns
+    shortfalls = [values[f"shortfall_{start}_{start + 100}_ns_db"] for start in range(0, 400, 100)]
+    assert shortfalls == pytest.approx([-level for level in expected[:4]], abs=0.02)
+
+
+def test_wake_band_follows_tolerance(tmp_path, wake_grid):
+    columns = wake_columns(wake_grid, [10e-3 * ratio for ratio in [0.1, 0.5, 0.9, 0.97, 1.0, 1.0]])
+    path = write_record(tmp_path / "wake.txt", wake_grid, columns)
+    result = run("wake", "--file", str(path), "--tolerance", "1")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["wake_ns"] == 200
+
+
+def test_wake_not_settled_fails(tmp_path, wake_grid):
+    columns = wake_columns(wake_grid, [10e-3 * ratio for ratio in [0.1, 0.3, 0.5, 0.7, 0.8, 1.0]])
+    path = write_record(tmp_path / "wake.txt", wake_grid, columns)
+    result = run("wake", "--file", str(path))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not settled" in result.stderr
+
+
+def test_wake_short_record_fails(tmp_path, wake_grid):
+    time = wake_grid[wake_grid <= 550e-9]
+    path = write_record(tmp_path / "wake.txt", time, wake_columns(time, [10e-3] * 6))
+    result = run("wake", "--file", str(path))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "4 windows" in result.stderr
+
+
+@pytest.mark.parametrize("level, reason", [(0.0, "ends low"), (1.5, "already high")])
+def test_wake_without_enable_edge_fails(tmp_path, wake_grid, level, reason):
+    columns = dict(wake_columns(wake_grid, [10e-3] * 6), en=np.full(len(wake_grid), level))
+    path = write_record(tmp_path / "wake.txt", wake_grid, columns)
+    result = run("wake", "--file", str(path))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert reason in result.stderr
+
+
+def test_wake_missing_file_fails(tmp_path):
+    result = run("wake", env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "cannot read" in result.stderr
+
+
+# the wake record has no emfn, so the records without an en column fail on that first
+WAKE_REASONS = {"header_only.txt": "lacks column en", "missing_column.txt": "lacks column en"}
+
+
+@pytest.mark.parametrize("name, reason", GARBLED_RECORDS)
+def test_wake_garbled_files_fail(name, reason):
+    result = run("wake", "--file", str(CASES / name))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert WAKE_REASONS.get(name, reason) in result.stderr
