@@ -18,7 +18,7 @@ MODEL_RUNS := build/model-params
 # each corner's model bench runs four simulations at once
 MODEL_JOBS ?= 1
 
-.PHONY: setup results test unit signoff block-currents bias-seeds compression crossings offset-seeds lo-sensitivity wake model-sweep twotone-spectrum record plots layout picture model-test model-params
+.PHONY: setup results test unit signoff block-currents bias-seeds compression crossings offset-seeds lo-sensitivity wake gain-seeds model-sweep twotone-spectrum record plots layout picture model-test model-params
 
 # every bench at tt at once, one simulation a core; signoff sim exits non-zero when a row misses
 CORES ?= $(shell nproc)
@@ -138,6 +138,26 @@ wake:
 	grep -E '^SIGNOFF' $(WAKE_RUN)/sim.log | sed 's/^/# /' >> results/wake.txt; \
 	cat $(WAKE_RUN)/time.log >> results/wake.txt; \
 	cat results/wake.txt; \
+	exit $$status
+
+# the gain bench over GAIN_SEEDS mismatch samples at tt, sample n with seed n as in the rows'
+# samples. the gain rows run once more without mismatch, which the record lists too.
+GAIN_SEEDS ?= 30
+GAIN_SEEDS_RUN := build/gain_seeds
+
+gain-seeds:
+	@mkdir -p $(GAIN_SEEDS_RUN)
+	@command="signoff sim $(CONFIG) gain --corner tt --samples $(GAIN_SEEDS) --at loamp=1"; \
+	echo "# written by make gain-seeds: $$command ($(NETLISTS))" > results/gain_seeds.txt; \
+	TIMEFORMAT='# CPU time %U s user and %S s system, %R s elapsed'; \
+	{ time $(SIGNOFF) sim $(CONFIG) gain -j $(JOBS) --corner tt --samples $(GAIN_SEEDS) --at loamp=1 \
+	    --out $(GAIN_SEEDS_RUN)/sim > $(GAIN_SEEDS_RUN)/sim.log 2>&1; } 2> $(GAIN_SEEDS_RUN)/time.log; \
+	status=$$?; \
+	$(PYTHON) benches/seeds.py $(GAIN_SEEDS_RUN)/sim/spec/gain $(GAIN_SEEDS) --figure gain_db --prefix tt_loamp_1.0 \
+	  --worst least >> results/gain_seeds.txt 2>&1 || status=1; \
+	grep -E '^(gain |row |Not a sign-off|SIGNOFF)' $(GAIN_SEEDS_RUN)/sim.log | sed 's/^/# /' >> results/gain_seeds.txt; \
+	cat $(GAIN_SEEDS_RUN)/time.log >> results/gain_seeds.txt; \
+	grep -vE '^[0-9]' results/gain_seeds.txt; \
 	exit $$status
 
 # the offset bench over $(SEEDS) mismatch samples at tt. sample n has seed n, so the first 30 are

@@ -29,24 +29,32 @@ def read_figure(path, name):
     return values[0]
 
 
-def collect(folder, corner, samples, name):
-    # signoff seeds sample n with n, and names its folder CORNER_sample_N
+def collect(folder, prefix, samples, name):
+    # signoff seeds sample n with n, and names its folder CORNER_sample_N, with any swept
+    # parameters between the two (tt_loamp_1.0_sample_N)
     values = []
     for seed in range(1, samples + 1):
-        path = os.path.join(folder, f"{corner}_sample_{seed}", "post.log")
+        path = os.path.join(folder, f"{prefix}_sample_{seed}", "post.log")
         values.append((seed, read_figure(path, name)))
     return values
 
 
-def statistics(values):
+WORST = {
+    "magnitude": lambda value: abs(value),
+    "least": lambda value: -value,
+    "greatest": lambda value: value,
+}
+
+
+def statistics(values, worst="magnitude"):
     if len(values) < 2:
         raise MeasurementError(f"{len(values)} samples give no sigma")
     numbers = [value for _, value in values]
     mean = sum(numbers) / len(numbers)
     # n - 1, as the sigma rows of signoff
     sigma = math.sqrt(sum((value - mean) ** 2 for value in numbers) / (len(numbers) - 1))
-    worst_seed, worst = max(values, key=lambda item: abs(item[1]))
-    return mean, sigma, worst, worst_seed
+    worst_seed, worst_value = max(values, key=lambda item: WORST[worst](item[1]))
+    return mean, sigma, worst_value, worst_seed
 
 
 def main(argv=None):
@@ -55,12 +63,14 @@ def main(argv=None):
     parser.add_argument("folder", help="the bench's folder, for example build/offset_seeds/spec/offset")
     parser.add_argument("samples", type=int)
     parser.add_argument("--figure", default="offset_mv")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--prefix", default="tt", help="the run folders' names before _sample_N")
+    parser.add_argument("--worst", choices=sorted(WORST), default="magnitude",
+                        help="the sample that counts as worst")
     arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
 
     try:
-        values = collect(arguments.folder, arguments.corner, arguments.samples, arguments.figure)
-        mean, sigma, worst, worst_seed = statistics(values)
+        values = collect(arguments.folder, arguments.prefix, arguments.samples, arguments.figure)
+        mean, sigma, worst, worst_seed = statistics(values, arguments.worst)
     except MeasurementError as error:
         print(f"seeds: {error}", file=sys.stderr)
         return 1

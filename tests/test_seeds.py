@@ -14,12 +14,20 @@ from scripts import run_script  # noqa: E402
 OFFSETS = [1.5, -4.0, 2.5, 0.25]
 
 
-def write_run(folder, values, extra=""):
+def write_run(folder, values, extra="", prefix="tt"):
     for seed, value in enumerate(values, start=1):
-        sample = folder / f"tt_sample_{seed}"
+        sample = folder / f"{prefix}_sample_{seed}"
         sample.mkdir(parents=True)
         (sample / "post.log").write_text(
             f"offset_mv = {value}\nlo_leak_dbm = -70\n{extra}quad_ma = 1.2\nquad_ma = 1.1\n")
+    return folder
+
+
+def write_gain_run(folder, gains, prefix="tt_loamp_1.0"):
+    for seed, gain in enumerate(gains, start=1):
+        sample = folder / f"{prefix}_sample_{seed}"
+        sample.mkdir(parents=True)
+        (sample / "post.log").write_text(f"gain_db = {gain}\nif_mv = 18.2\n")
     return folder
 
 
@@ -65,3 +73,38 @@ def test_figure_given_twice_fails(tmp_path):
 def test_one_sample_gives_no_sigma(tmp_path):
     result = run_script(SCRIPT, str(write_run(tmp_path, [1.0])), "1")
     assert result.returncode == 1 and "no sigma" in result.stderr
+
+
+GAINS = [12.1, 11.8, 12.4]
+
+
+def test_gain_samples_with_swept_parameter(tmp_path):
+    write_gain_run(tmp_path, GAINS)
+    result = run_script(SCRIPT, str(tmp_path), "3", "--figure", "gain_db", "--prefix", "tt_loamp_1.0",
+                        "--worst", "least")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[:4] == ["seed gain_db", "1 12.1", "2 11.8", "3 12.4"]
+    figures = summary(result.stdout)
+    assert float(figures["mean"]) == pytest.approx(statistics.mean(GAINS))
+    assert float(figures["sigma"]) == pytest.approx(statistics.stdev(GAINS), rel=1e-5)
+    assert figures["worst"] == "11.8" and figures["worst_seed"] == "2"
+
+
+def test_least_and_greatest_in_either_order():
+    assert seeds.statistics([(1, 12.1), (2, 11.8)], "least")[2:] == (11.8, 2)
+    assert seeds.statistics([(1, 11.8), (2, 12.1)], "least")[2:] == (11.8, 1)
+    assert seeds.statistics([(1, 12.1), (2, 11.8)], "greatest")[2:] == (12.1, 1)
+    assert seeds.statistics([(1, 11.8), (2, 12.1)], "greatest")[2:] == (12.1, 2)
+
+
+def test_wrong_prefix_fails(tmp_path):
+    write_gain_run(tmp_path, GAINS)
+    result = run_script(SCRIPT, str(tmp_path), "3", "--figure", "gain_db")
+    assert result.returncode == 1
+    assert "tt_sample_1" in result.stderr and result.stdout == ""
+
+
+def test_garbled_gain_fails(tmp_path):
+    write_gain_run(tmp_path, [12.1, "12,4"])
+    result = run_script(SCRIPT, str(tmp_path), "2", "--figure", "gain_db", "--prefix", "tt_loamp_1.0")
+    assert result.returncode == 1 and "'12,4'" in result.stderr

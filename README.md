@@ -116,6 +116,7 @@ and V1's minimum under mismatch (v1_min_mc), each with its best figure.
 | `make offset-seeds` | runs the offset bench over 300 mismatch seeds at tt into `results/offset_seeds.txt` |
 | `make lo-sensitivity` | runs the gain bench over seven LO levels at the five corners, from 50 ohm and from 1.5 kohm LO sources, into `results/lo_sensitivity.txt` (`LO_CORNERS=` and `LO_LEVELS=` narrow it) |
 | `make wake` | runs the wake bench, EN rising from standby with the LO and RF running, at tt and ss_cold into `results/wake.txt` |
+| `make gain-seeds` | runs the gain bench over 30 mismatch seeds at tt into `results/gain_seeds.txt` |
 | `make model-sweep` | sweeps the level of two tones through the model at tt into `results/model_twotone_sweep.txt` |
 | `make twotone-spectrum` | writes the two-tone IF spectrum at tt of the transistors and of the model into `results/twotone_spectrum_tt.txt` |
 | `make record` | copies the table of the last `signoff run` of every configuration into `results/signoff_NAME.csv` and `.md`, and the verdicts into `results/verdicts.txt` (`RUNS=` names another build folder) |
