@@ -92,7 +92,7 @@ LO_RESISTANCES := 50,1500
 LO_RUN := build/lo_sensitivity
 
 lo-sensitivity:
-	@mkdir -p $(LO_RUN)
+	@rm -rf $(LO_RUN) && mkdir -p $(LO_RUN)
 	@corners=$(subst $(space),$(comma),$(strip $(LO_CORNERS))); \
 	sweep="--corner $$corners --at loamp=$(LO_LEVELS) --at rlo=$(LO_RESISTANCES)"; \
 	{ echo "# written by make lo-sensitivity: signoff sim $(CONFIG) gain $$sweep ($(NETLISTS))"; \
@@ -115,7 +115,7 @@ WAKE_FIGURES := wake_ns window_0_100_ns_db window_100_200_ns_db window_200_300_n
 WAKE_RUN := build/wake
 
 wake:
-	@mkdir -p $(WAKE_RUN)
+	@rm -rf $(WAKE_RUN) && mkdir -p $(WAKE_RUN)
 	@corners=$(subst $(space),$(comma),$(strip $(WAKE_CORNERS))); \
 	{ echo "# written by make wake: signoff sim $(CONFIG) wake --corner $$corners ($(NETLISTS))"; \
 	  echo "# EN rises at 100 ns with the LO at loamp 1 and the RF at -40 dBm. Each window is a 100 ns projection of IFP - IFN onto 10 MHz after EN crosses half the supply, in dB against the last window (500 to 600 ns)."; \
@@ -133,7 +133,11 @@ wake:
 	    row="$$row $$value"; \
 	  done; \
 	  if [ -n "$$row" ]; then echo "$$row" >> results/wake.txt; \
-	  else echo "# $$corner gave no wake figures: $$(grep -m 1 -h '' $$log 2> /dev/null || grep -m 1 "^wake $$corner" $(WAKE_RUN)/sim.log)" >> results/wake.txt; status=1; fi; \
+	  else \
+	    reason=$$(head -n 1 $$log 2> /dev/null); \
+	    [ -n "$$reason" ] || reason=$$(grep -m 1 "^wake $$corner" $(WAKE_RUN)/sim.log); \
+	    echo "# $$corner gave no wake figures: $${reason:-no run, see $(WAKE_RUN)/sim.log}" >> results/wake.txt; status=1; \
+	  fi; \
 	done; \
 	grep -E '^SIGNOFF' $(WAKE_RUN)/sim.log | sed 's/^/# /' >> results/wake.txt; \
 	cat $(WAKE_RUN)/time.log >> results/wake.txt; \
@@ -146,7 +150,7 @@ GAIN_SEEDS ?= 30
 GAIN_SEEDS_RUN := build/gain_seeds
 
 gain-seeds:
-	@mkdir -p $(GAIN_SEEDS_RUN)
+	@rm -rf $(GAIN_SEEDS_RUN) && mkdir -p $(GAIN_SEEDS_RUN)
 	@command="signoff sim $(CONFIG) gain --corner tt --samples $(GAIN_SEEDS) --at loamp=1"; \
 	echo "# written by make gain-seeds: $$command ($(NETLISTS))" > results/gain_seeds.txt; \
 	TIMEFORMAT='# CPU time %U s user and %S s system, %R s elapsed'; \
