@@ -97,7 +97,7 @@ lo-sensitivity:
 	sweep="--corner $$corners --at loamp=$(LO_LEVELS) --at rlo=$(LO_RESISTANCES)"; \
 	{ echo "# written by make lo-sensitivity: signoff sim $(CONFIG) gain $$sweep ($(NETLISTS))"; \
 	  echo "# loamp is the open-circuit level of both LO sources (1 gives 600 mVp differential), rlo the resistance of each LO source in ohm."; \
-	  echo "# gains in dB at each loamp; least_loamp is the least level whose gain, and that of every level above it, is within 1 dB of the gain at loamp 1."; \
+	  echo "# The gains are in dB at each loamp. least_loamp is the least level whose gain, and that of every level above it, is within 1 dB of the gain at loamp 1 from the same source resistance."; \
 	} > results/lo_sensitivity.txt; \
 	$(SIGNOFF) sim $(CONFIG) gain -j $(JOBS) $$sweep --out $(LO_RUN)/sim > $(LO_RUN)/sim.log 2>&1; \
 	$(PYTHON) benches/losweep.py $(LO_RUN)/sim/spec/gain --corners $$corners --levels $(LO_LEVELS) \
