@@ -18,7 +18,7 @@ MODEL_RUNS := build/model-params
 # each corner's model bench runs four simulations at once
 MODEL_JOBS ?= 1
 
-.PHONY: setup results test unit signoff block-currents bias-seeds compression crossings offset-seeds model-sweep twotone-spectrum record plots layout picture model-test model-params
+.PHONY: setup results test unit signoff block-currents bias-seeds compression crossings offset-seeds lo-sensitivity wake gain-seeds model-sweep twotone-spectrum record plots layout picture model-test model-params
 
 # every bench at tt at once, one simulation a core; signoff sim exits non-zero when a row misses
 CORES ?= $(shell nproc)
@@ -81,6 +81,87 @@ compression:
 	  echo "$$corner $$(echo $$figures) $$(tr '\n' ' ' < $$table)" | tee -a results/compression.txt; \
 	  if [ $$code -ne 0 ] && [ $$code -ne 3 ]; then status=1; fi; \
 	done; \
+	exit $$status
+
+# the gain bench over the open-circuit LO level at every corner, from the 50 ohm LO sources and
+# through 1.5 kohm a side. a row missed at a low level is a figure like any other, so the sim's
+# status is not used. a run that printed no gain is listed, and its missing figure fails the table.
+LO_CORNERS ?= tt ss_cold ff_hot fs_cold sf_hot
+LO_LEVELS ?= 1,0.8,0.6,0.5,0.4,0.3,0.2
+LO_RESISTANCES := 50,1500
+LO_RUN := build/lo_sensitivity
+
+lo-sensitivity:
+	@rm -rf $(LO_RUN) && mkdir -p $(LO_RUN)
+	@corners=$(subst $(space),$(comma),$(strip $(LO_CORNERS))); \
+	sweep="--corner $$corners --at loamp=$(LO_LEVELS) --at rlo=$(LO_RESISTANCES)"; \
+	{ echo "# written by make lo-sensitivity: signoff sim $(CONFIG) gain $$sweep ($(NETLISTS))"; \
+	  echo "# loamp is the open-circuit level of both LO sources (1 gives 600 mVp differential), rlo the resistance of each LO source in ohm."; \
+	  echo "# The gains are in dB at each loamp. least_loamp is the least level whose gain, and that of every level above it, is within 1 dB of the gain at loamp 1 from the same source resistance."; \
+	} > results/lo_sensitivity.txt; \
+	$(SIGNOFF) sim $(CONFIG) gain -j $(JOBS) $$sweep --out $(LO_RUN)/sim > $(LO_RUN)/sim.log 2>&1; \
+	$(PYTHON) benches/losweep.py $(LO_RUN)/sim/spec/gain --corners $$corners --levels $(LO_LEVELS) \
+	  --resistances $(LO_RESISTANCES) >> results/lo_sensitivity.txt 2> $(LO_RUN)/losweep.log; \
+	status=$$?; \
+	grep -E '^(gain |row |Not a sign-off|SIGNOFF)' $(LO_RUN)/sim.log | grep -v '^gain .*gain_db=' | sed 's/^/# /' >> results/lo_sensitivity.txt; \
+	sed 's/^/# /' $(LO_RUN)/losweep.log >> results/lo_sensitivity.txt; \
+	cat results/lo_sensitivity.txt; \
+	exit $$status
+
+# the wake bench at tt and ss_cold. a corner whose run failed, or whose IF had not settled, is
+# listed with the reason and makes the target fail.
+WAKE_CORNERS ?= tt ss_cold
+WAKE_FIGURES := wake_ns window_0_100_ns_db window_100_200_ns_db window_200_300_ns_db window_300_400_ns_db window_400_500_ns_db shortfall_0_100_ns_db shortfall_100_200_ns_db shortfall_200_300_ns_db shortfall_300_400_ns_db
+WAKE_RUN := build/wake
+
+wake:
+	@rm -rf $(WAKE_RUN) && mkdir -p $(WAKE_RUN)
+	@corners=$(subst $(space),$(comma),$(strip $(WAKE_CORNERS))); \
+	{ echo "# written by make wake: signoff sim $(CONFIG) wake --corner $$corners ($(NETLISTS))"; \
+	  echo "# EN rises at 100 ns with the LO at loamp 1 and the RF at -40 dBm. Each window is a 100 ns projection of IFP - IFN onto 10 MHz after EN crosses half the supply, in dB against the last window (500 to 600 ns)."; \
+	  echo "# wake_ns is the start of the first window from which every window is within 0.5 dB of the last, and each shortfall is a window's distance below the last in dB."; \
+	  echo "corner $(WAKE_FIGURES)"; \
+	} > results/wake.txt; \
+	TIMEFORMAT='# CPU time %U s user and %S s system, %R s elapsed'; \
+	{ time $(SIGNOFF) sim $(CONFIG) wake -j $(JOBS) --corner $$corners --out $(WAKE_RUN)/sim > $(WAKE_RUN)/sim.log 2>&1; } 2> $(WAKE_RUN)/time.log; \
+	status=$$?; \
+	for corner in $(WAKE_CORNERS); do \
+	  log=$(WAKE_RUN)/sim/spec/wake/$$corner/post.log; row=$$corner; \
+	  for figure in $(WAKE_FIGURES); do \
+	    value=$$(sed -n "s/^$$figure = //p" $$log 2> /dev/null); \
+	    [ -n "$$value" ] || { row=""; break; }; \
+	    row="$$row $$value"; \
+	  done; \
+	  if [ -n "$$row" ]; then echo "$$row" >> results/wake.txt; \
+	  else \
+	    reason=$$(head -n 1 $$log 2> /dev/null); \
+	    [ -n "$$reason" ] || reason=$$(grep -m 1 "^wake $$corner" $(WAKE_RUN)/sim.log); \
+	    echo "# $$corner gave no wake figures: $${reason:-no run, see $(WAKE_RUN)/sim.log}" >> results/wake.txt; status=1; \
+	  fi; \
+	done; \
+	grep -E '^SIGNOFF' $(WAKE_RUN)/sim.log | sed 's/^/# /' >> results/wake.txt; \
+	cat $(WAKE_RUN)/time.log >> results/wake.txt; \
+	cat results/wake.txt; \
+	exit $$status
+
+# the gain bench over GAIN_SEEDS mismatch samples at tt, sample n with seed n as in the rows'
+# samples. the gain rows run once more without mismatch, which the record lists too.
+GAIN_SEEDS ?= 30
+GAIN_SEEDS_RUN := build/gain_seeds
+
+gain-seeds:
+	@rm -rf $(GAIN_SEEDS_RUN) && mkdir -p $(GAIN_SEEDS_RUN)
+	@command="signoff sim $(CONFIG) gain --corner tt --samples $(GAIN_SEEDS) --at loamp=1"; \
+	echo "# written by make gain-seeds: $$command ($(NETLISTS))" > results/gain_seeds.txt; \
+	TIMEFORMAT='# CPU time %U s user and %S s system, %R s elapsed'; \
+	{ time $(SIGNOFF) sim $(CONFIG) gain -j $(JOBS) --corner tt --samples $(GAIN_SEEDS) --at loamp=1 \
+	    --out $(GAIN_SEEDS_RUN)/sim > $(GAIN_SEEDS_RUN)/sim.log 2>&1; } 2> $(GAIN_SEEDS_RUN)/time.log; \
+	status=$$?; \
+	$(PYTHON) benches/seeds.py $(GAIN_SEEDS_RUN)/sim/spec/gain $(GAIN_SEEDS) --figure gain_db --prefix tt_loamp_1.0 \
+	  --worst least >> results/gain_seeds.txt 2>&1 || status=1; \
+	grep -E '^(gain |row |Not a sign-off|SIGNOFF)' $(GAIN_SEEDS_RUN)/sim.log | sed 's/^/# /' >> results/gain_seeds.txt; \
+	cat $(GAIN_SEEDS_RUN)/time.log >> results/gain_seeds.txt; \
+	grep -vE '^[0-9]' results/gain_seeds.txt; \
 	exit $$status
 
 # the offset bench over $(SEEDS) mismatch samples at tt. sample n has seed n, so the first 30 are
