@@ -274,10 +274,10 @@ plots:
 # each block's shortest bench once at the crossings of the ranges. a missed row is recorded in
 # the file like a met one and makes the target fail.
 crossings:
-	@echo "# written by make crossings: signoff sim benches/crossings.toml BENCH --corner $(CROSSINGS), for $(CROSSING_BENCHES)" > results/crossings.txt
+	@echo "# written by make crossings: signoff sim benches/crossings.toml BENCH --samples 0 --corner $(CROSSINGS), for $(CROSSING_BENCHES) ($(NETLISTS))" > results/crossings.txt
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
-	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench 2>&1 | tee -a results/crossings.txt; \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench -j $(JOBS) --samples 0 --corner $(CROSSINGS) --out build/crossings/$$bench 2>&1 | tee -a results/crossings.txt; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; \
 	exit $$status
