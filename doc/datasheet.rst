@@ -69,6 +69,19 @@ EN and PD are decoded by static CMOS gates inside each block, and there is no lo
 restarts both generators and the Vlodc replica through their start-up circuits, as a supply ramp
 does. In standby and power-down the followers' sinks are off, and the IF outputs carry no signal.
 
+When EN rises with the LO running, the IF reaches its full amplitude within the times below
+(``make wake``, ``results/wake.txt``, the LO buffer from its schematic and the other blocks
+extracted). The wake time is the start of the first 100 ns window after EN from which every window
+is within 0.5 dB of the settled amplitude. At ss_cold the IF stays more than 80 dB under its
+settled amplitude for the first 200 ns.
+
+======= ========= ============================ ============================
+corner  wake time shortfall 100 to 200 ns      shortfall 300 to 400 ns
+======= ========= ============================ ============================
+tt      200 ns    0.55 dB                      0.002 dB
+ss_cold 400 ns    82 dB                        0.70 dB
+======= ========= ============================ ============================
+
 Operating conditions
 --------------------
 
