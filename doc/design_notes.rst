@@ -229,22 +229,26 @@ Supply current by block
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``lobuf`` bench gives each block its own supply source, with the LO running, the RF silent and
-the core as the LO buffer's load (``signoff sim signoff/petfold.toml lobuf --corner tt``):
+the core as the LO buffer's load (``make block-currents``, ``results/block_currents.txt``, the LO
+buffer from its schematic and the other blocks extracted):
 
-================ ========= =========
-Block            Current   Budget
-================ ========= =========
-core             3.23 mA   3.3 mA
-LO buffer        1.50 mA   1.4 mA
-IF buffer        1.41 mA   1.0 mA
-generators       0.49 mA   0.6 mA
-total            6.61 mA   6.3 mA
-================ ========= =========
+================ ========= ========= ==========================
+Block            tt        Budget    five corners
+================ ========= ========= ==========================
+core             3.34 mA   3.3 mA    2.43 (ss_cold) to 4.30 mA
+LO buffer        1.78 mA   1.4 mA    1.36 (ss_cold) to 2.11 mA
+IF buffer        1.39 mA   1.0 mA    0.99 (ss_cold) to 1.88 mA
+generators       0.49 mA   0.6 mA    0.32 (ss_cold) to 0.72 mA
+total            6.99 mA   6.3 mA    5.09 (ss_cold) to 9.00 mA
+================ ========= ========= ==========================
 
 The total equals the ``op`` bench's idd_ma at tt, within the 7 mA of the specification. The IF
 buffer is over its budget because its followers carry 0.6 mA each for linearity (see the section
-on intermodulation), and the LO buffer by 0.1 mA. With the LO held at DC the chip draws 5.29 mA at
-tt (``modes`` bench, active_ma), because the lines then rest at Vlodc and the quad still runs.
+on intermodulation). The LO buffer is 0.38 mA over its budget since its tail and split-bias pmos
+were widened for the drawn wiring (``doc/failures/lobuf-layout-gate-swing.rst``), and its second
+design is meant to bring it back to 1.4 mA. With the LO held at DC the gate lines rest at Vlodc
+and the quad still runs, so the chip draws most of its running current (the ``modes`` bench prints
+it as active_ma).
 
 Output stack
 ------------
