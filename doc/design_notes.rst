@@ -289,8 +289,10 @@ The ``twotone`` bench drives the whole circuit with two tones at 2.51 and 2.515 
 source in ``match.inc`` carries a second generator in series with the first, silent unless a deck
 sets ``vemf2``, so ``emfp`` and ``emfn`` remain the total EMF. With the LO at 2.5 GHz the tones
 fall at 10 and 15 MHz and the third-order products 2 f1 - f2 and 2 f2 - f1 at 5 and 20 MHz. Every
-line repeats within 200 ns, so the transient runs for 300 ns with a 5 ps step limit and
-``benches/intermod.py`` reads exactly the last 200 ns, after 100 ns of lead-in.
+line repeats within 200 ns, so the transient runs for 300 ns with a 9.9 ps step limit (forty steps
+to a period of the upper tone) and ``benches/intermod.py`` reads exactly the last 200 ns, after
+100 ns of lead-in. Against a 5 ps step the intercept moved by 0.025 dB at tt and 0.041 dB at ss_cold
+(``results/step_comparison.txt``).
 
 The script projects the differential IF onto each line and takes the available power of each tone
 from the EMF record. Each product is referred to the fundamental beside it (5 MHz to 10 MHz and

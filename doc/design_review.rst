@@ -5,7 +5,8 @@ The plan was reviewed before design work, and a second reading of the plan and t
 added the cases S1 and S2. The first cut was then reviewed with runs of its own testbenches and a
 few more conditions (F1 to F5), and the reworked LO path of the plan by hand (C1 to C6). The
 mixer signed off with its core drawn was reviewed against its records (G1 to G6), and the plan for
-the drawn blocks gave M4. Each finding is listed with the fix taken, the test or run that covers it
+the drawn blocks gave M4. The drawn blocks were then run over the box (H1 to H5), and the plan for
+the second LO buffer was checked by hand (L1 to L5). Each finding is listed with the fix taken, the test or run that covers it
 and its state in this release. Rows named in the last column are in ``signoff/petfold.toml`` or its
 locked limits, unless another configuration is named.
 
@@ -239,3 +240,87 @@ locked limits, unless another configuration is named.
        layouts (``build = "make layout"``).
      - faults startup_injector (fails startup_n) and ifbuf_sink_per_finger (fails iip3)
      - both caught in the petfold run of ``results/verdicts.txt``, with the generators and the IF buffer extracted
+   * - H1
+     - The drawn LO buffer gave 0.018 V of gate swing at ss, -25 C, 1.35 V and 0.106 V at ss, 70 C,
+       1.35 V, points that its rows did not run, since they ran at the five corners only.
+     - serious
+     - A second design with the level of every stage set by the generators was made on the
+       schematic. It switches over the box but misses its crossing, current and phase budgets, so
+       it is not in the product. The buffer's rows move onto the box with the design that meets
+       them.
+     - ``signoff/lobuf.toml`` rows gate_pp and gate_duty at the five corners, on the extracted
+       block; ``doc/failures/lobuf-second-design.rst``
+     - open: the first design is still the one drawn, its swing and duty rows are pending at
+       ss_cold, and the rows do not yet run over the box
+   * - H2
+     - CI took 2836 s on 8 cores and 290 CPU-minutes against 30 minutes. The two faults alone took
+       957 s, because each reran its row at every corner and box point.
+     - serious
+     - Each fault is aimed at a row of its own at one corner (startup_n_typ, iip3_ss_cold), the RF
+       step of the long benches is 10 ps where the figures moved by under 0.1 dB
+       (``results/step_comparison.txt``), the level and seed sweeps are make targets, and CI
+       prints each bench's share and the CPU time.
+     - the CI run on a clean clone
+     - open: the shortened run is not yet timed on a clean clone
+   * - H3
+     - The mixer drew 6.989 mA at tt with the LO buffer's schematic, and the drawn buffer draws
+       about 0.18 mA more than its schematic, so the mixer would pass 7 mA once the buffer is
+       extracted.
+     - serious
+     - The mixer's rows run on the buffer's schematic until a buffer that meets its budget is
+       drawn. The buffer's own current at tt (1.4 mA) and a stretch row on the mixer at 6.8 mA come
+       with that design.
+     - row idd at tt; ``results/block_currents.txt``
+     - open: the drawn buffer is not yet in the mixer's rows
+   * - H4
+     - The two gate lines shared a duty above Vlodc of 0.48 to 0.61 over the box, so they crossed
+       away from Vlodc, which sets V1's minimum.
+     - serious
+     - A row on the level at which the lines cross, against Vlodc, comes with the second design,
+       whose own crossing is still 31.6 mV off (``doc/failures/lobuf-shared-duty.rst``).
+     - rows v1_min over the box and v1_min_mc
+     - open: no row yet on the crossing, and v1_min_mc is pending
+   * - H5
+     - ``layout/lobuf.py`` is 912 lines, since it draws its own cuts, taps and rails beside the
+       helpers of ``layout/draw.py``.
+     - minor
+     - The second design's script is to use the shared helpers.
+     - reading
+     - open: the first design's script is still the one drawn
+   * - L1
+     - A duty shared by both gate lines moves their crossing by about 16 mV for each 1%, so a shared
+       duty of 0.40 puts V1's minimum about 0.1 V lower at sf, -25 C, 1.35 V.
+     - serious
+     - The crossing within 25 mV of Vlodc at every box point, as a row with the second design.
+     - ``doc/failures/lobuf-shared-duty.rst``
+     - open: as H4
+   * - L2
+     - A resistor-loaded pair swings I R only while w R C is small. The first design's pair had
+       5 kohm and about 30 fF drawn, so its swing fell with its tail at ss_cold.
+     - serious
+     - The second design's loads are 1.3 kohm, and its block testbench prints the swing of every
+       stage, so a stage that loses its gain at a box point shows where the chain stops.
+     - ``doc/failures/lobuf-split-stage-gain.rst``
+     - open: the stage swings are printed only by the second design's testbench
+   * - L3
+     - A budget of 1.3 mA cannot hold the chain and a larger replica within the locked 7 mA.
+     - serious
+     - The buffer's budget is 1.4 mA with its replica, and V1's minimum is to be won first at the
+       crossing, with the replica growing only within 6.8 mA.
+     - ``doc/failures/lobuf-current-phase.rst``
+     - open: the second design draws 2.106 mA at tt on its schematic
+   * - L4
+     - The 300 mVp least level does not meet the divider of an I/Q pair, whose output resistance is
+       about 1.5 kohm a side.
+     - serious
+     - The level sweep runs from 50 ohm and 1.5 kohm sources. A gain row at 300 mVp comes with the
+       second design.
+     - ``make lo-sensitivity``
+     - open: the sweep is a make target whose record is not yet made
+   * - L5
+     - The box rows, the phase over the seeds and the 300 mVp gain rows add at least 45 CPU-minutes
+       to CI.
+     - serious
+     - The new rows are to run on the short block bench, and CI prints each bench's share.
+     - the CI run on a clean clone
+     - open: the shortened run is not yet timed on a clean clone
