@@ -143,5 +143,9 @@ and the Vlodc replica are unchanged):
    xrbp VLODC LOGP VSS sky130_fd_pr__res_high_po w=0.35 l=14.5
    xrbn VLODC LOGN VSS sky130_fd_pr__res_high_po w=0.35 l=14.5
 
-Status: open. The next step named in ``lobuf-cml-chain.rst`` is a last stage whose output level is
-held at half the supply by a slow common-mode loop, driven by resistor-loaded pairs for the phase.
+A common-mode loop on the last stage then brought the crossing under 25 mV over the box, but not
+the current or the phase sigma (``lobuf-cm-loop-stage.rst``).
+
+Status: open. The 1.4 mA budget leaves about 0.95 mA for the chain besides the replica's 0.45 mA,
+and every chain tried that swung the gate lines 0.4 V at ss, -25 C, 1.35 V drew 1.9 mA or more at
+tt.
