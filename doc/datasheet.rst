@@ -210,9 +210,9 @@ seeds are mismatch samples with fixed seeds 1 to 30.
      - met
    * - input 1 dB compression point
      - none
-     - -12.57 dBm
-     - -13.54 dBm (ss_cold)
-     - extracted core, other blocks schematic
+     - -12.22 dBm
+     - -13.56 dBm (ss_cold)
+     - mixer
      - make compression
      - measured
    * - IIP3, two tones on transistors
@@ -445,7 +445,7 @@ Plots
 .. image:: gain_compression.png
 
 Conversion gain against the available RF power at tt, ss_cold and ff_hot, from
-``results/compression.txt`` (make compression, extracted core).
+``results/compression.txt`` (make compression, mixer).
 
 .. image:: corners.png
 
@@ -459,8 +459,8 @@ Differential IF spectrum at tt with two tones of -25 dBm, the model against the 
 ``results/twotone_spectrum_tt.txt`` (make twotone-spectrum). The tones at 10 and 15 MHz agree
 within 0.02 dB and the IM3 products at 5 and 20 MHz within 0.5 dB. The model applies its cubic to
 the converted IF, so it also puts the sum products (35 and 40 MHz) and the third harmonics (30 and
-45 MHz) at the IF, about 6 and 7 dB above those of the transistors. It has no fifth-order term, and
-the transistors' lines at 25 and 50 MHz, at -92 and -105 dBV, are missing from it. A user of the
+45 MHz) at the IF, about 6 dB above those of the transistors. It has no fifth-order term, and the
+transistors' lines at 25 and 50 MHz, at -102 and -110 dBV, are missing from it. A user of the
 model should not read it beyond the tones and their IM3 products.
 
 .. image:: offset_histogram.png
@@ -551,19 +551,19 @@ Verilog:
 ======== ========= ============== ============== =========
 Level    IF tone   IM3 low        IM3 high       IIP3
 ======== ========= ============== ============== =========
--40 dBm  18.5 mV   -74.7 dBc      -74.7 dBc      -2.65 dBm
--35 dBm  32.9 mV   -64.7 dBc      -64.7 dBc      -2.66 dBm
--30 dBm  58.2 mV   -54.7 dBc      -54.7 dBc      -2.67 dBm
--25 dBm  102.3 mV  -44.5 dBc      -44.5 dBc      -2.73 dBm
--20 dBm  174.9 mV  -34.2 dBc      -34.2 dBc      -2.90 dBm
--15 dBm  271.7 mV  -23.0 dBc      -23.0 dBc      -3.48 dBm
--10 dBm  330.7 mV  -14.1 dBc      -14.1 dBc      -2.96 dBm
--5 dBm   358.7 mV  -9.8 dBc       -10.7 dBc      -0.08 dBm
+-40 dBm  18.2 mV   -75.4 dBc      -75.4 dBc      -2.31 dBm
+-35 dBm  32.3 mV   -65.4 dBc      -65.4 dBc      -2.31 dBm
+-30 dBm  57.2 mV   -55.3 dBc      -55.3 dBc      -2.33 dBm
+-25 dBm  100.5 mV  -45.2 dBc      -45.2 dBc      -2.38 dBm
+-20 dBm  172.4 mV  -34.9 dBc      -34.9 dBc      -2.53 dBm
+-15 dBm  271.0 mV  -23.9 dBc      -23.9 dBc      -3.07 dBm
+-10 dBm  334.8 mV  -14.6 dBc      -14.5 dBc      -2.75 dBm
+-5 dBm   365.2 mV  -10.0 dBc      -10.8 dBc      0.00 dBm
 ======== ========= ============== ============== =========
 
 The IF tone is the mean amplitude of the two tones. Up to -20 dBm the products grow 3:1 with the
 level and the intercept stays within 0.25 dB of its small-signal value. At -15 dBm the peak of the
-two tones (0.159 V) nears ulim (0.165 V at tt, the turning point of the cubic), and above it the
+two tones (0.159 V) nears ulim (0.171 V at tt, the turning point of the cubic), and above it the
 clamp acts, so the intercept computed at -15 dBm and above is no longer an IIP3.
 
 In Verilator the same driver is built with

@@ -223,7 +223,7 @@ Over the 20 points of the temperature and supply box, the V1 average stays betwe
 0.510 V (fs_cold, -25 C, 1.65 V). The switch vdsat comes from a run of the ``op`` deck on the
 schematic with ``@m.xdut.xcore.xquad.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]`` saved, the largest
 value over 20 to 30 ns. The ``make crossings`` runs (``results/crossings.txt``) put the lowest V1
-minimum at 0.249 V (ss, typical passives, -25 C, 1.35 V).
+minimum at 0.255 V (ss transistors with low passives, -25 C, 1.35 V).
 
 Supply current by block
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -690,17 +690,17 @@ The lead-in was chosen from 200 ns records started at 0 ns at tt. A 100 ns windo
 give an IIP3 of -2.84, -2.73 and -2.61 dBm after 20, 30 and 99 ns. After 30 ns the gain is within
 0.005 dB and the IIP3 within 0.15 dB of the longer lead-in. One run whose tone steps from -30 to
 -14 to -8 dBm, from a behavioural source in place of ``benches/match.inc``, settled within 5 ns
-of each step (11.6991 and 9.3535 dB against 11.6994 and 9.3491 dB after 99 ns in ``make
-compression``). For six levels such a run would cost 660 ns in one process against 786 ns in six,
+of each step (11.6991 and 9.3535 dB against 11.6994 and 9.3491 dB from separate runs with 99 ns
+of lead-in, as ``make compression`` then ran them with every block but the core as a schematic). For six levels such a run would cost 660 ns in one process against 786 ns in six,
 but it would last about 200 s alone, while the separate runs take 45 to 60 s each. With the
 corners sharing the cores, the bench lasts as long as its longest process, so the levels are
 separate runs with the sources of ``benches/match.inc``.
 
 ``make model-params`` ran the bench at the five corners one after another (``-j 1``), each with
-its four simulations at a time. One corner took 96 to 126 s (``bench_s``), its longest single
-run 57 to 78 s, and the five corners used 29.7 minutes of CPU, about 6 minutes a corner. The five
-corners running together on 8 cores were not timed. From that CPU time they need at least
-3.7 minutes on 8 free cores.
+its four simulations at a time, on 8 cores shared with other runs. One corner took 129 to 188 s
+(``bench_s``), and the five corners used 47.7 minutes of single-threaded run time by
+``benches/runtimes.py build/model-params``, about 10 minutes a corner. The five corners running
+together on 8 free cores were not timed.
 
 Model against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -85,10 +85,9 @@ The noise figure is an estimate from .noise with the switches held, as the desig
 `make crossings` ran each block's shortest bench at the crossings of the ranges (slow and cold with
 typical passives, fast and hot at 1.35 V, slow transistors with low passives, fast with high
 passives) and met every row there (`results/crossings.txt`), and `make compression` put the input
-1 dB compression point of each corner in `results/compression.txt`. Both were run with every block
-but the core from its schematic, before the other blocks were drawn, and have not been repeated
-since. The datasheet, `doc/datasheet.rst`, gives every figure with its source and run, and the
-plots drawn from `results/`.
+1 dB compression point of each corner in `results/compression.txt`. Both ran on the netlists of the
+petfold run, with the LO buffer from its schematic. The datasheet, `doc/datasheet.rst`, gives
+every figure with its source and run, and the plots drawn from `results/`.
 
 ## Use
 
