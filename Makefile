@@ -268,7 +268,7 @@ bias-seeds: setup layout
 	  time $(SIGNOFF) sim $(CONFIG) bias --corner tt --samples 30 -j $(JOBS) --out build/bias_seeds || status=1; } > results/bias_seeds.txt 2>&1; \
 	cat results/bias_seeds.txt; exit $$status
 
-plots:
+plots: setup
 	$(PYTHON) doc/plots.py
 
 # each block's shortest bench once at the crossings of the ranges. a missed row is recorded in

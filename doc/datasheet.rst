@@ -49,9 +49,9 @@ EN        input     static CMOS, VDD or VSS                       high for norma
 PD        input     static CMOS, VDD or VSS                       high for power-down, overrides EN
 ========= ========= ============================================= ==================================================
 
-The IF common mode is 0.47 V at tt and lies between 0.33 V (ss_cold) and 0.66 V (ff_hot) over the
-corners. These levels are from the model-params run (``model/params/CORNER.txt``, extracted core,
-no mismatch). Every testbench drives EN and PD through 1 kohm, and both RF and LO pins sit at the DC level of
+The IF common mode is 0.45 V at tt and lies between 0.30 V (ss_cold) and 0.66 V (ff_hot) over the
+corners. These levels are from the model-params run (``model/params/CORNER.txt``, mixer, no
+mismatch). Every testbench drives EN and PD through 1 kohm, and both RF and LO pins sit at the DC level of
 their sources (0 V). Another DC level on the RF or LO pins has not been simulated.
 
 Modes
@@ -133,8 +133,6 @@ Every figure names the run that made it and its source. The sources are these:
 - **mixer**: the whole circuit with the core, both generators and the IF buffer from their
   extracted layouts and the LO buffer from its schematic, with estimated wire loads between the
   blocks. The drawn LO buffer does not yet switch at ss_cold (see Open items).
-- **extracted core, other blocks schematic**: the same, from runs made before the generators and
-  the IF buffer were drawn.
 - **model**: the real-number SystemVerilog model (see below).
 
 The runs are these:
@@ -158,9 +156,8 @@ make twotone-spectrum the twotone bench at tt and the model with the same tones 
 The petfold run and the four block runs in ``results/`` are those of ``make test`` on a clean
 clone at 2026-12-24 16:03 UTC, copied by ``make record``, with their verdicts in
 ``results/verdicts.txt``. The sign-off tool calls the state of every row of the petfold run "met on
-the schematic" because the LO buffer is not extracted there. The compression, 300-seed,
-model-params and spectrum records were made before the generators and the IF buffer were drawn and
-have not been repeated since.
+the schematic" because the LO buffer is not extracted there. The other records ran on the same
+netlists as the petfold run, and each names them in its first line.
 
 Performance
 -----------
@@ -245,9 +242,9 @@ seeds are mismatch samples with fixed seeds 1 to 30.
      - met
    * - IF offset sigma, 300 seeds
      - none (the limit is on 30 seeds)
-     - 2.39 mV
-     - 5.91 mV (seed 277)
-     - extracted core, other blocks schematic
+     - 2.68 mV
+     - -8.06 mV (seed 49)
+     - mixer
      - make offset-seeds
      - measured
    * - IF offset without mismatch
@@ -466,7 +463,7 @@ model should not read it beyond the tones and their IM3 products.
 .. image:: offset_histogram.png
 
 IF offset over 300 mismatch seeds at tt, from ``results/offset_seeds.txt`` (make offset-seeds,
-extracted core).
+mixer).
 
 .. image:: core_layout.png
 

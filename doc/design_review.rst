@@ -231,7 +231,10 @@ locked limits, unless another configuration is named.
        generator mismatch have make targets that record their commands and CPU times; ``make`` and
        ``make test`` install the Python packages and draw the layouts first.
      - the records in ``results/``; the CI run on a clean clone
-     - open: ``make record`` keeps every configuration's run and verdict, and CI passed on a clean clone, but the block-current, generator-mismatch, 300-seed, compression and crossings records predate the drawn blocks
+     - met: every record in ``results/`` names its command and netlists, and those of the mixer ran
+       with the core, both generators and the IF buffer extracted. The 300-seed record now holds 600
+       of 600 side values (``make offset-seeds``); the run that held 599 was not repeated on its own
+       netlists, so the cause of the missing value was not found.
    * - M4
      - Once a leaf carries its layout key the testbenches simulate its extraction, so a planted
        fault that patches only the schematic would fail LVS instead of its row.
