@@ -3,6 +3,7 @@ import math
 import pathlib
 import re
 import sys
+import textwrap
 import tomllib
 
 import matplotlib
@@ -202,7 +203,8 @@ def read_seeds():
 
 def figure(footnote):
     plot = plt.figure(figsize=SIZE, dpi=DPI)
-    plot.text(0.01, 0.01, footnote, fontsize=6.5, color="0.3", ha="left", va="bottom")
+    lines = [textwrap.fill(line, 125) for line in footnote.splitlines()]
+    plot.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, color="0.3", ha="left", va="bottom")
     return plot
 
 
