@@ -420,6 +420,28 @@ The noise figure is an estimate from .noise with the switches held at the two le
 running LO, because ngspice has no periodic noise analysis. It omits the noise folded down from
 the LO harmonics and reads low. The stretch rows gate nothing.
 
+LO level
+~~~~~~~~
+
+The gain holds within 1 dB of its value at the full LO level (600 mVp differential, loamp 1) down
+to the levels below, from ``results/lo_sensitivity.txt`` (make lo-sensitivity, mixer with the LO
+buffer from its schematic). loamp is the open-circuit level of both LO sources. The 1.5 kohm
+source stands for the output resistance of a divider that drives the buffer.
+
+========== ======================= =======================
+Corner     least loamp, 50 ohm     least loamp, 1.5 kohm
+========== ======================= =======================
+tt         0.2                     0.3
+ss_cold    0.3                     0.4
+ff_hot     0.2                     0.2
+fs_cold    0.2                     0.3
+sf_hot     0.3                     0.3
+========== ======================= =======================
+
+At loamp 0.5 (300 mVp) the gain is 10.9 to 13.1 dB over the five corners from either source. At
+ss_cold through 1.5 kohm it falls to -7.7 dB at loamp 0.3, so the least level there is loamp 0.4.
+The drawn LO buffer has not been run in this sweep.
+
 Open items
 ----------
 
@@ -574,16 +596,21 @@ Regenerating the figures
 ====================================== ==========================================================
 Command                                Effect
 ====================================== ==========================================================
-``make layout``                        writes the core's GDS, needed by every run below
+``make layout``                        writes the GDS of the five blocks, needed by every run below
 ``signoff run signoff/petfold.toml``   the petfold run, after which ``make record`` copies its table
-``make compression``                   ``results/compression.txt``, 39 CPU-minutes
-``make offset-seeds``                  ``results/offset_seeds.txt``, 55 CPU-minutes
-``make model-params``                  ``model/params/`` and ``results/model.txt``, 30 CPU-minutes
-``make model-sweep``                   ``results/model_twotone_sweep.txt``, 13 s
-``make twotone-spectrum``              ``results/twotone_spectrum_tt.txt``, 1.5 CPU-minutes
+``make compression``                   ``results/compression.txt``, 52 CPU-minutes
+``make offset-seeds``                  ``results/offset_seeds.txt``, 74 CPU-minutes
+``make crossings``                     ``results/crossings.txt``, 50 CPU-minutes
+``make lo-sensitivity``                ``results/lo_sensitivity.txt``, 94 CPU-minutes
+``make model-params``                  ``model/params/`` and ``results/model.txt``, 48 CPU-minutes
+``make model-sweep``                   ``results/model_twotone_sweep.txt``
+``make twotone-spectrum``              ``results/twotone_spectrum_tt.txt``, 2 CPU-minutes
 ``make plots``                         the four plots in ``doc/``
 ====================================== ==========================================================
 
-``make compression`` and ``make offset-seeds`` run three simulator processes at a time
-(``JOBS``). The model's targets read ``model/params/tt.txt``, which ``make model-params`` writes.
+The CPU-minutes are the single-threaded run time of each target's simulations, summed by
+``benches/runtimes.py`` over its run folder, from the runs that wrote the present records. Those
+runs shared 8 cores with one another, so on a free machine they take less. The sweeps run
+``JOBS`` simulator processes at a time (3 unless set). The model's targets read
+``model/params/tt.txt``, which ``make model-params`` writes.
 Every seed is fixed, and a repeated run gives the same figures.

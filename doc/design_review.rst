@@ -318,8 +318,10 @@ locked limits, unless another configuration is named.
      - serious
      - The level sweep runs from 50 ohm and 1.5 kohm sources. A gain row at 300 mVp comes with the
        second design.
-     - ``make lo-sensitivity``
-     - open: the sweep is a make target whose record is not yet made
+     - ``make lo-sensitivity`` (``results/lo_sensitivity.txt``)
+     - open: on the LO buffer's schematic the gain at loamp 0.5 is 10.9 to 13.1 dB at every corner
+       from both sources, and the least level is loamp 0.4 at ss_cold through 1.5 kohm; the drawn
+       buffer is not yet in the sweep
    * - L5
      - The box rows, the phase over the seeds and the 300 mVp gain rows add at least 45 CPU-minutes
        to CI.
