@@ -154,7 +154,7 @@ make twotone-spectrum the twotone bench at tt and the model with the same tones 
 ===================== ======================================================================== ==================================
 
 The petfold run and the four block runs in ``results/`` are those of ``make test`` on a clean
-clone at 2026-12-24 16:03 UTC, copied by ``make record``, with their verdicts in
+clone at 2026-12-25 00:10 UTC, copied by ``make record``, with their verdicts in
 ``results/verdicts.txt``. The sign-off tool calls the state of every row of the petfold run "met on
 the schematic" because the LO buffer is not extracted there. The other records ran on the same
 netlists as the petfold run, and each names them in its first line.
@@ -179,28 +179,28 @@ seeds are mismatch samples with fixed seeds 1 to 30.
      - State
    * - conversion gain
      - at least 9 dB at tt, 5 dB at every corner
-     - 12.18 dB
-     - 10.91 dB (sf_hot)
+     - 12.17 dB
+     - 10.89 dB (sf_hot)
      - mixer
      - petfold run, gain
      - met
    * - gain with the LO 3 dB weaker
      - at least 5 dB
      -
-     - 10.93 dB (sf_hot)
+     - 10.91 dB (sf_hot)
      - mixer
      - petfold run, gain
      - met
    * - gain at the 2 MHz IF
      - at least 9 dB at tt, 5 dB at tt and ss_cold
-     - 12.21 dB
-     - 11.09 dB (ss_cold)
+     - 12.20 dB
+     - 11.07 dB (ss_cold)
      - mixer
      - petfold run, lowif
      - met
    * - 2 MHz gain against the 10 MHz gain of the same run
      - within 0.5 dB
-     - 0.030 dB
+     - 0.031 dB
      - 0.040 dB (ss_cold)
      - mixer
      - petfold run, lowif
@@ -214,22 +214,22 @@ seeds are mismatch samples with fixed seeds 1 to 30.
      - measured
    * - IIP3, two tones on transistors
      - at least -8 dBm
-     - -2.28 dBm
-     - -4.53 dBm (ss_cold)
+     - -2.26 dBm
+     - -4.49 dBm (ss_cold)
      - mixer
      - petfold run, twotone
      - met
    * - IIP3, two tones on the model
      - at least -8 dBm
-     - -2.40 dBm
-     - -4.58 dBm (ss_cold)
+     - -2.38 dBm
+     - -4.53 dBm (ss_cold)
      - model
      - petfold run, model
      - met
    * - model gain against transistor gain
      - within 1 dB at every corner
-     - 0.004 dB
-     - 0.011 dB (ss_cold)
+     - 0.005 dB
+     - 0.010 dB (ss_cold)
      - model against mixer
      - petfold run, model
      - met
@@ -249,8 +249,8 @@ seeds are mismatch samples with fixed seeds 1 to 30.
      - measured
    * - IF offset without mismatch
      - within 5 mV of zero
-     - 0.012 mV
-     - -0.109 mV (ss_cold)
+     - 0.013 mV
+     - -0.108 mV (ss_cold)
      - mixer
      - petfold run, offset
      - met

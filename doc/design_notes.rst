@@ -312,17 +312,16 @@ unequal low and high products point to such leakage. Both agree within 0.6 dB in
 =========== =========== ================= =========
 Corner      IIP3        IM3 low, high     IF tone
 =========== =========== ================= =========
-tt          -2.66 dBm   -45.0, -44.7 dBc  102.2 mV
-ss_cold     -3.97 dBm   -42.6, -42.1 dBc  90.3 mV
-ff_hot      -2.16 dBm   -45.7, -45.7 dBc  104.3 mV
-fs_cold     -2.74 dBm   -44.6, -44.5 dBc  110.9 mV
-sf_hot      -3.40 dBm   -43.6, -43.2 dBc  88.8 mV
+tt          -2.26 dBm   -45.6, -45.5 dBc  100.4 mV
+ss_cold     -4.49 dBm   -41.2, -41.0 dBc  87.3 mV
+ff_hot      -1.72 dBm   -46.6, -46.6 dBc  103.6 mV
+fs_cold     -2.16 dBm   -45.7, -45.7 dBc  111.5 mV
+sf_hot      -3.07 dBm   -44.2, -43.9 dBc  86.4 mV
 =========== =========== ================= =========
 
-The figures are from ``signoff sim signoff/petfold.toml twotone --corner
-tt,ss_cold,ff_hot,fs_cold,sf_hot`` at -25 dBm a tone, and ``signoff run`` gives the same in row
-iip3_transistor. Each corner takes about 110 s on one thread with the extracted core. The worst,
--3.97 dBm at ss_cold, is 4 dB above the -8 dBm row and 2 dB above the plan's -6 dBm budget.
+The figures are from the twotone bench of the petfold run in ``results/signoff_petfold.csv``
+(row iip3_transistor, the levels from each corner's log) at -25 dBm a tone. The worst, -4.49 dBm at
+ss_cold, is 3.5 dB above the -8 dBm row and 1.5 dB above the plan's -6 dBm budget.
 
 What set the IM3
 ~~~~~~~~~~~~~~~~
@@ -709,23 +708,23 @@ The model figures are from ``make model-params`` (``results/model.txt``), the Ic
 model with each corner's parameters. The transistor IIP3 is row iip3_transistor of the twotone
 bench (``signoff sim signoff/petfold.toml twotone --corner tt,ss_cold,ff_hot,fs_cold,sf_hot``,
 the table above), and the transistor gain is the model bench's own run of ``benches/gain.sp``,
-which gives exactly the figures of the gain row. Both are on the extracted core with the other
-blocks as schematics.
+which gives exactly the figures of the gain row. Both ran on the netlists of the petfold run (LO
+buffer schematic, the other blocks extracted).
 
 =========== =========== =========== ====== =========== =========== ======== ======== =========
 Corner      IIP3 model  IIP3 trans. Diff.  Gain model  Gain trans. Diff.    a3       ulim
 =========== =========== =========== ====== =========== =========== ======== ======== =========
-tt          -2.73 dBm   -2.66 dBm   -0.07  12.338 dB   12.321 dB   0.017    -50.9    0.165 V
-ss_cold     -3.93 dBm   -3.97 dBm   +0.04  11.308 dB   11.307 dB   0.001    -59.3    0.144 V
-ff_hot      -2.22 dBm   -2.16 dBm   -0.06  12.496 dB   12.482 dB   0.013    -46.2    0.174 V
-fs_cold     -2.92 dBm   -2.74 dBm   -0.18  13.052 dB   13.044 dB   0.007    -57.8    0.142 V
-sf_hot      -3.36 dBm   -3.40 dBm   +0.04  11.128 dB   11.120 dB   0.008    -51.1    0.153 V
+tt          -2.38 dBm   -2.26 dBm   -0.12  12.174 dB   12.169 dB   0.005    -46.1    0.171 V
+ss_cold     -4.53 dBm   -4.49 dBm   -0.04  11.045 dB   11.035 dB   0.010    -65.8    0.134 V
+ff_hot      -1.79 dBm   -1.72 dBm   -0.07  12.421 dB   12.418 dB   0.003    -41.5    0.183 V
+fs_cold     -2.35 dBm   -2.16 dBm   -0.19  13.084 dB   13.077 dB   0.008    -50.9    0.139 V
+sf_hot      -3.13 dBm   -3.07 dBm   -0.06  10.894 dB   10.893 dB   0.001    -47.1    0.157 V
 =========== =========== =========== ====== =========== =========== ======== ======== =========
 
-a3 is in 1/V^2. The fit's rms error is 0.06 to 0.32 dB, and the worst single point is 0.77 dB
-(sf_hot). The model's IIP3 equals the bench's own two-tone at 2.52 and 2.53 GHz within 0.005 dB
+a3 is in 1/V^2. The fit's rms error is 0.05 to 0.43 dB, and the worst single point is 0.92 dB
+(sf_hot, ``fit_worst_db`` in the bench's log). The model's IIP3 equals the bench's own two-tone at 2.52 and 2.53 GHz within 0.005 dB
 at every corner, because the fit matches that product and the model has no memory. The remaining
-difference from the twotone bench, at most 0.18 dB, comes from the other tone spacing, whose IF
+difference from the twotone bench, at most 0.19 dB, comes from the other tone spacing, whose IF
 lines and products fall at other frequencies, and from the shorter lead-in. The model's gain lies
 within 0.01 dB of 20 log10(a1) (the sampled LO and the cubic at -40 dBm), and a1 comes from the fit
 at -30 to -15 dBm, so it agrees with the separate -40 dBm transistor run within 0.02 dB.

@@ -264,7 +264,8 @@ locked limits, unless another configuration is named.
        (``results/step_comparison.txt``), the level and seed sweeps are make targets, and CI
        prints each bench's share and the CPU time.
      - the CI run on a clean clone
-     - open: the shortened run is not yet timed on a clean clone
+     - met: ``.ci/run`` took 1363 s and 142 CPU-minutes on 8 cores on a clean clone, with
+       the run recorded in ``results/verdicts.txt``
    * - H3
      - The mixer drew 6.989 mA at tt with the LO buffer's schematic, and the drawn buffer draws
        about 0.18 mA more than its schematic, so the mixer would pass 7 mA once the buffer is
@@ -328,4 +329,5 @@ locked limits, unless another configuration is named.
      - serious
      - The new rows are to run on the short block bench, and CI prints each bench's share.
      - the CI run on a clean clone
-     - open: the shortened run is not yet timed on a clean clone
+     - open: CI takes 142 CPU-minutes without the buffer's new rows, which come with the second
+       design

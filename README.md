@@ -32,7 +32,7 @@ Drawn blocks (`make picture`): the core, the LO buffer, the two generators and t
 ![petfold_biasp layout](doc/biasp_layout.png)
 ![petfold_ifbuf layout](doc/ifbuf_layout.png)
 
-The figures come from the runs of `make test` on a clean clone on 2026-12-24 (16:03 UTC), copied
+The figures come from the runs of `make test` on a clean clone on 2026-12-25 (00:10 UTC), copied
 by `make record` into `results/signoff_NAME.csv` and `.md`, with the verdicts in
 `results/verdicts.txt`. "petfold run" is `signoff run signoff/petfold.toml`: the core, both
 generators and the IF buffer are simulated from their extracted layouts (capacitance only) and the
@@ -46,12 +46,12 @@ transistor runs of the same corner and netlists.
 
 | figure | limit | tt | worst | run and bench | source | state |
 |---|---|---|---|---|---|---|
-| conversion gain | 9 dB at tt, 5 dB at every corner | 12.18 dB | 10.91 dB (sf_hot) | petfold run, gain | LO buffer schematic, rest extracted | met |
-| gain with the LO 3 dB weaker | 5 dB at every corner | | 10.93 dB (sf_hot) | petfold run, gain | LO buffer schematic, rest extracted | met |
-| gain at the 2 MHz IF | 9 dB at tt, 5 dB at tt and ss_cold | 12.21 dB | 11.09 dB (ss_cold) | petfold run, lowif | LO buffer schematic, rest extracted | met |
-| 2 MHz gain against 10 MHz gain | within 0.5 dB | 0.030 dB | 0.040 dB (ss_cold) | petfold run, lowif | LO buffer schematic, rest extracted | met |
+| conversion gain | 9 dB at tt, 5 dB at every corner | 12.17 dB | 10.89 dB (sf_hot) | petfold run, gain | LO buffer schematic, rest extracted | met |
+| gain with the LO 3 dB weaker | 5 dB at every corner | | 10.91 dB (sf_hot) | petfold run, gain | LO buffer schematic, rest extracted | met |
+| gain at the 2 MHz IF | 9 dB at tt, 5 dB at tt and ss_cold | 12.20 dB | 11.07 dB (ss_cold) | petfold run, lowif | LO buffer schematic, rest extracted | met |
+| 2 MHz gain against 10 MHz gain | within 0.5 dB | 0.031 dB | 0.040 dB (ss_cold) | petfold run, lowif | LO buffer schematic, rest extracted | met |
 | IF offset sigma, 30 seeds | at most 15 mV | 2.52 mV | | petfold run, offset | LO buffer schematic, rest extracted | met |
-| mismatch-free IF offset | within 5 mV at every corner | 0.012 mV | -0.109 mV (ss_cold) | petfold run, offset | LO buffer schematic, rest extracted | met |
+| mismatch-free IF offset | within 5 mV at every corner | 0.013 mV | -0.108 mV (ss_cold) | petfold run, offset | LO buffer schematic, rest extracted | met |
 | V1 | 0.2 to 0.6 V over the box | | 0.336 to 0.566 V | petfold run, op | LO buffer schematic, rest extracted | met |
 | V1 minimum | at least 0.2 V over the box | | 0.216 V (sf, -25 C, 1.35 V) | petfold run, op | LO buffer schematic, rest extracted | met |
 | V1 minimum, 30 seeds at sf, -25 C, 1.35 V | at least 0.2 V | | 0.174 V (seed 19), 10 of 60 values under | petfold run, op | LO buffer schematic, rest extracted | open |
@@ -61,9 +61,9 @@ transistor runs of the same corner and netlists.
 | start-up, N generator | at most 5 us | | 0.58 us (sf, -25 C, 1.35 V) | petfold run, startup | LO buffer schematic, rest extracted | met |
 | start-up, P generator | at most 5 us | | 0.42 us (ss, -25 C, 1.35 V) | petfold run, startup | LO buffer schematic, rest extracted | met |
 | start-up, Vlodc replica | at most 5 us | | 0.68 us (sf, -25 C, 1.35 V) | petfold run, startup | LO buffer schematic, rest extracted | met |
-| IIP3, two tones on transistors | at least -8 dBm | -2.28 dBm | -4.53 dBm (ss_cold) | petfold run, twotone | LO buffer schematic, rest extracted | met |
-| IIP3 on the model | at least -8 dBm | -2.40 dBm | -4.58 dBm (ss_cold) | petfold run, model | model | met |
-| model against transistor gain | within 1 dB | 0.004 dB | 0.011 dB (ss_cold) | petfold run, model | model against transistors | met |
+| IIP3, two tones on transistors | at least -8 dBm | -2.26 dBm | -4.49 dBm (ss_cold) | petfold run, twotone | LO buffer schematic, rest extracted | met |
+| IIP3 on the model | at least -8 dBm | -2.38 dBm | -4.53 dBm (ss_cold) | petfold run, model | model | met |
+| model against transistor gain | within 1 dB | 0.005 dB | 0.010 dB (ss_cold) | petfold run, model | model against transistors | met |
 | In - Ip per side, 30 seeds | at least 0.5 mA | | 1.11 mA | petfold run, offset | LO buffer schematic, rest extracted | met |
 | V1 over 30 seeds | 0.2 to 0.6 V | | 0.424 to 0.485 V | petfold run, offset | LO buffer schematic, rest extracted | met |
 | standby current (EN low) | at most 0.6 mA at tt | 0.486 mA | | petfold run, modes | LO buffer schematic, rest extracted | met |
@@ -79,8 +79,8 @@ transistor runs of the same corner and netlists.
 | IF buffer gain and follower current | at least -3 dB and 0.44 mA | -2.48 dB, 0.702 mA | -2.91 dB, 0.456 mA (ss_cold) | ifbuf run, block_ifbuf | extracted layout | met |
 
 The petfold run is `SIGNOFF OPEN` (v1_min_mc open), the lobuf run `SIGNOFF OPEN` (its gate swing
-and duty at ss_cold), and the core, bias and ifbuf runs `SIGNOFF PASS`. CI's `make test` took
-2704 s on 8 cores on that clean clone.
+and duty at ss_cold), and the core, bias and ifbuf runs `SIGNOFF PASS`. `.ci/run` took 1363 s and 142 CPU-minutes on 8
+cores on that clean clone, and printed each bench's share.
 The noise figure is an estimate from .noise with the switches held, as the design notes explain.
 `make crossings` ran each block's shortest bench at the crossings of the ranges (slow and cold with
 typical passives, fast and hot at 1.35 V, slow transistors with low passives, fast with high

@@ -1,4 +1,4 @@
-<!-- copied by make record from /tmp/clone/build/signoff/bias/spec, written by signoff run signoff/bias.toml at 2026-12-24 16:03 UTC, verdict PASS (netlists: the drawn block extracted, the rest of its bench schematic) -->
+<!-- copied by make record from /tmp/clone/build/signoff/bias/spec, written by signoff run signoff/bias.toml at 2026-12-25 00:10 UTC, verdict PASS (netlists: the drawn block extracted, the rest of its bench schematic) -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | current of each copy of M1, drain at 0.33 V and gate fed from VBN through its 20 kohm resistor. In - Ip of 0.75 to 1.3 mA with Ip of 0.2 to 0.8 mA over the corners leaves In about 1.0 to 2.0 mA | at least 1, at most 2 | 1.1879 | mA | ss_cold | 1.1879 | 1.7968 | met |
