@@ -97,8 +97,8 @@ The typical results (every testbench at tt, one simulation a core):
 
 On a fresh clone this builds the layouts, installs the Python packages of `requirements.txt` where
 they are missing, and runs the eleven testbenches in parallel. Timed with GNU time on a fresh clone
-and an empty HOME, it took 6 min 43 s of wall time and 33 CPU-minutes on 8 cores. The longest
-single run was the 2 MHz IF gain testbench (lowif), at about 5 minutes.
+and an empty HOME, with nothing else running, it took 8 min 7 s of wall time and 47 CPU-minutes on
+8 cores. The longest single run was the 2 MHz IF gain testbench (lowif), at about 6 minutes.
 
 The tests that CI runs (the layouts, the measurement tests, the model testbench, then the sign-off run of every configuration):
 
