@@ -132,7 +132,8 @@ Every figure names the run that made it and its source. The sources are these:
   in that block's own testbench.
 - **mixer**: the whole circuit with the core, both generators and the IF buffer from their
   extracted layouts and the LO buffer from its schematic, with estimated wire loads between the
-  blocks. The drawn LO buffer does not yet switch at ss_cold (see Open items).
+  blocks. With the drawn LO buffer in its place, the mixer fails the gain row at ss_cold, where
+  that buffer does not switch, and the supply current row at tt (see Open items).
 - **model**: the real-number SystemVerilog model (see below).
 
 The runs are these:
@@ -450,7 +451,7 @@ V1's lowest point under mismatch at sf, -25 C and 1.35 V is 0.174 V at seed 19, 
 values under 0.2 V (``doc/failures/v1-minimum-mismatch.rst``). The drawn LO buffer does not switch
 at ss_cold on its extracted layout, so the mixer runs it from its schematic
 (``doc/failures/lobuf-layout-gate-swing.rst``). The supply current at tt is 6.989 mA against the
-7 mA limit.
+7 mA limit with the LO buffer from its schematic, and fails that limit with the drawn LO buffer.
 
 Two budgets of the design plan are not met and are not rows of the specification. The
 generators' current mismatch has a sigma of 4.3% for In and 7.3% for Ip against a budget of 3%
@@ -517,6 +518,8 @@ idd      real out  supply current (A)
 The model holds one corner at a time, read at time zero from a parameter file of ``name value``
 lines in SI units. The files ``model/params/CORNER.txt``, one for each of the five corners, are
 written by ``make model-params`` from short transistor runs of the model bench at that corner.
+The parameter files come from the mixer with the LO buffer from its schematic, so at ss_cold the
+model converts where a mixer with the drawn LO buffer does not.
 The module parameter ``PARAMS`` (``model/params/tt.txt`` by default) or the plusarg
 ``+petfold_params=FILE`` names the file, and a missing, repeated, unknown or malformed entry stops
 the simulation.

@@ -331,3 +331,10 @@ locked limits, unless another configuration is named.
      - the CI run on a clean clone
      - open: CI takes 142 CPU-minutes without the buffer's new rows, which come with the second
        design
+   * - D1
+     - The documents gave the gain, supply current and model rows as met without saying that they
+       fail with the drawn LO buffer.
+     - serious
+     - Stated in the datasheet, model notes, README and pending list.
+     - reading
+     - open: ``petfold-lobuf-extracted``

@@ -199,3 +199,5 @@ Limits of the model
 The model has no noise, no LO leakage, no dependence on the LO amplitude or the supply within the
 powered range, no frequency response beyond its filter and no second-order terms. It does not model
 start-up or the transition between modes. Its figures hold at the corner of the parameter file.
+The parameter files come from the mixer with the LO buffer from its schematic, so at ss_cold the
+model converts where a mixer with the drawn LO buffer does not.

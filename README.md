@@ -109,8 +109,9 @@ specification at every corner, and DRC, LVS and extraction of every drawn block.
 decides. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`, and `SIGNOFF FAIL` fails the run. The open items, with their measured
 figures, are in `signoff/pending`, which CI prints. It now lists the drawn LO buffer's gate swing
-and duty at ss_cold, the mixer's rows running on the LO buffer's schematic until that is mended,
-and V1's minimum under mismatch (v1_min_mc), each with its best figure.
+and duty at ss_cold, the mixer's rows running on the LO buffer's schematic until that is mended
+(with the drawn LO buffer, the gain at ss_cold and the supply current at tt fail), and V1's
+minimum under mismatch (v1_min_mc), each with its best figure.
 
 | target | what it does |
 |---|---|
