@@ -268,7 +268,7 @@ locked limits, unless another configuration is named.
        the run recorded in ``results/verdicts.txt``
    * - H3
      - The mixer drew 6.989 mA at tt with the LO buffer's schematic, and the drawn buffer draws
-       about 0.18 mA more than its schematic, so the mixer would pass 7 mA once the buffer is
+       about 0.18 mA more than its schematic, so the mixer would go over 7 mA once the buffer is
        extracted.
      - serious
      - The mixer's rows run on the buffer's schematic until a buffer that meets its budget is
