@@ -264,8 +264,10 @@ locked limits, unless another configuration is named.
        (``results/step_comparison.txt``), the level and seed sweeps are make targets, and CI
        prints each bench's share and the CPU time.
      - the CI run on a clean clone
-     - met: ``.ci/run`` took 1363 s and 142 CPU-minutes on 8 cores on a clean clone, with
-       the run recorded in ``results/verdicts.txt``
+     - open: ``.ci/run`` took 1363 s and 142 CPU-minutes on 8 cores on the clean clone of the
+       recorded run (``results/verdicts.txt``), but 3064 s and 320 CPU-minutes on a clean clone of
+       the same benches on a slower machine (2026-12-25), where the gain deck at tt alone took
+       183 s against the 59 s of ``results/step_comparison.txt``
    * - H3
      - The mixer drew 6.989 mA at tt with the LO buffer's schematic, and the drawn buffer draws
        about 0.18 mA more than its schematic, so the mixer would go over 7 mA once the buffer is
@@ -329,8 +331,8 @@ locked limits, unless another configuration is named.
      - serious
      - The new rows are to run on the short block bench, and CI prints each bench's share.
      - the CI run on a clean clone
-     - open: CI takes 142 CPU-minutes without the buffer's new rows, which come with the second
-       design
+     - open: CI took 142 CPU-minutes in the recorded run (320 on the slower machine of H2) without
+       the buffer's new rows, which come with the second design
    * - D1
      - The documents gave the gain, supply current and model rows as met without saying that they
        fail with the drawn LO buffer.

@@ -80,7 +80,9 @@ transistor runs of the same corner and netlists.
 
 The petfold run is `SIGNOFF OPEN` (v1_min_mc open), the lobuf run `SIGNOFF OPEN` (its gate swing
 and duty at ss_cold), and the core, bias and ifbuf runs `SIGNOFF PASS`. `.ci/run` took 1363 s and 142 CPU-minutes on 8
-cores on that clean clone, and printed each bench's share.
+cores on that clean clone, and printed each bench's share. On a slower machine, where the gain
+deck at tt alone took three times as long, a clean clone of the same benches took 3064 s and 320
+CPU-minutes, over the 30-minute and 180 CPU-minute target (row H2 of `doc/design_review.rst`).
 The noise figure is an estimate from .noise with the switches held, as the design notes explain.
 `make crossings` ran each block's shortest bench at the crossings of the ranges (slow and cold with
 typical passives, fast and hot at 1.35 V, slow transistors with low passives, fast with high
