@@ -18,7 +18,7 @@ MODEL_RUNS := build/model-params
 # each corner's model bench runs four simulations at once
 MODEL_JOBS ?= 1
 
-.PHONY: setup results test unit signoff block-currents bias-seeds compression crossings offset-seeds lo-sensitivity wake gain-seeds model-sweep twotone-spectrum record plots layout picture model-test model-params
+.PHONY: setup results test unit licon15 signoff block-currents bias-seeds compression crossings offset-seeds lo-sensitivity wake gain-seeds model-sweep twotone-spectrum record plots layout picture model-test model-params
 
 # every bench at tt at once, one simulation a core; signoff sim exits non-zero when a row misses
 CORES ?= $(shell nproc)
@@ -26,7 +26,7 @@ CORES ?= $(shell nproc)
 results: setup layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt -j $(CORES) --out build/results
 
-test: setup layout unit model-test signoff
+test: setup layout licon15 unit model-test signoff
 
 # the python packages that the measurement scripts and tests import, installed by pip when any is
 # missing. requirements.txt names each package by its module name.
@@ -51,6 +51,11 @@ layout:
 	$(PYTHON_EXE) layout/biasn.py build/gds/petfold_biasn.gds
 	$(PYTHON_EXE) layout/biasp.py build/gds/petfold_biasp.gds
 	$(PYTHON_EXE) layout/ifbuf.py build/gds/petfold_ifbuf.gds
+
+# licon.15 of the kit (npc round each poly contact by 0.1 um) in the five drawn blocks, which the
+# sign-off DRC does not check (layout/licon15.py says why)
+licon15: layout
+	$(PYTHON_EXE) layout/licon15.py $(foreach block,core lobuf biasn biasp ifbuf,build/gds/petfold_$(block).gds)
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/petfold_core.gds doc/core_layout.png

@@ -152,6 +152,8 @@ model-params run      ``make model-params``, the model bench at the five corners
                       the other                                                                ``model/params/CORNER.txt``
 make model-sweep      the model's record driver with two tones from -40 to -5 dBm at tt        ``results/model_twotone_sweep.txt``
 make twotone-spectrum the twotone bench at tt and the model with the same tones                ``results/twotone_spectrum_tt.txt``
+make licon15          rule licon.15 (npc round each poly contact by 0.1 um) in the five drawn  printed by ``make test``
+                      blocks, which the sign-off DRC does not check
 ===================== ======================================================================== ==================================
 
 The petfold run and the four block runs in ``results/`` are those of ``make test`` on a clean
@@ -365,7 +367,7 @@ seeds are mismatch samples with fixed seeds 1 to 30.
      -
      -
      - extracted layout
-     - core, lobuf, bias and ifbuf runs
+     - core, lobuf, bias and ifbuf runs; make licon15
      - met
    * - V1 of the core alone
      - 0.2 to 0.6 V

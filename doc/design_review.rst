@@ -340,3 +340,12 @@ locked limits, unless another configuration is named.
      - Stated in the datasheet, model notes, README and pending list.
      - reading
      - open: ``petfold-lobuf-extracted``
+   * - D2
+     - The sign-off DRC does not check licon.15 (npc round each poly contact by 0.1 um), so a short
+       npc in a drawn block passes sign-off.
+     - serious
+     - The LO buffer's start-up row carries npc 0.1 um past its last gate contact, and
+       ``layout/licon15.py`` checks the rule in the five drawn blocks.
+     - ``make licon15`` in ``make test``; ``tests/test_licon15.py`` with the planted fault
+       ``tests/faults/lobuf_npc_short.patch``
+     - met in the five drawn blocks

@@ -486,7 +486,8 @@ def start_up(d, x0, y_tap):
     d.box("nsdm", off[0] - 0.27, y_nb - 0.125, inject[1] + 0.27, y_nt + 0.125)
     rails_to_taps(d, [off[0], detect[1], inject[0]], y_nb, None, y_tap, None)
     rails_to_taps(d, [pull[0]], None, y_pb + LOGIC_N, None, y_ntap)
-    d.box("npc", x_pad - 0.2, tracks[0] - 0.185, inject[1] - 0.3, tracks[2] + 0.185)
+    # npc reaches 0.1 um past the injector's gate contact (licon.15), the last poly contact of the row
+    d.box("npc", x_pad - 0.2, tracks[0] - 0.185, inject_gate[-1] + INJECT_L / 2 + 0.185, tracks[2] + 0.185)
     return {"onb": (x_pad, tracks[1]), "vlodc": (x_pad, tracks[0]), "top": (inject[1] + 0.45, tracks[2]),
             "ntap": y_ntap, "nwell": y_pb - 0.9, "right": inject[1] + 1.0, "left": x_pad - 0.3}
 

@@ -70,7 +70,7 @@ transistor runs of the same corner and netlists.
 | power-down current (PD high) | 2 uA at tt, 10 uA at every corner | 0.017 uA | 0.67 uA (ff_hot) | petfold run, modes | LO buffer schematic, rest extracted | met |
 | DSB noise figure (stretch, an estimate from .noise) | 14 dB | 6.7 dB | 8.0 dB (ss_cold) | petfold run, noise | LO buffer schematic, rest extracted | met |
 | LO leakage, 30 seeds (stretch) | -45 dBm | | -63.6 dBm | petfold run, offset | LO buffer schematic, rest extracted | met |
-| DRC, LVS of every drawn block | zero errors, a match | | | core, lobuf, bias and ifbuf runs | extracted layout | met |
+| DRC, LVS of every drawn block | zero errors, a match | | | core, lobuf, bias and ifbuf runs; make licon15 | extracted layout | met |
 | V1 of the core alone | 0.2 to 0.6 V | 0.462 V | 0.422 to 0.528 V | core run | extracted layout | met |
 | C(V1) of the core alone | at most 300 fF | 178.6 fF | 269.4 fF (sf_hot) | core run | extracted layout | met |
 | LO buffer gate swing | at least 0.4 V | 0.616 V | 0.018 V (ss_cold) | lobuf run, block_lobuf | extracted layout | open |
@@ -102,7 +102,7 @@ they are missing, and runs the eleven testbenches in parallel. Timed with GNU ti
 and an empty HOME, with nothing else running, it took 8 min 7 s of wall time and 47 CPU-minutes on
 8 cores. The longest single run was the 2 MHz IF gain testbench (lowif), at about 6 minutes.
 
-The tests that CI runs (the layouts, the measurement tests, the model testbench, then the sign-off run of every configuration):
+The tests that CI runs (the layouts, the licon.15 check of the layouts, the measurement tests, the model testbench, then the sign-off run of every configuration):
 
     make test
 
@@ -118,6 +118,7 @@ minimum under mismatch (v1_min_mc), each with its best figure.
 | target | what it does |
 |---|---|
 | `make layout` | draws the five blocks with `layout/core.py`, `lobuf.py`, `biasn.py`, `biasp.py` and `ifbuf.py` into `build/gds/`, with the klayout module of `$PYTHON_EXE` |
+| `make licon15` | checks rule licon.15 of the kit, npc round each poly contact by 0.1 um, in the five GDS files with `layout/licon15.py`; `make test` runs it |
 | `make picture` | redraws the five layout pictures `doc/*_layout.png` from those GDS files |
 | `make compression` | sweeps the RF level through the gain bench at tt, ss_cold, ff_hot and fs_cold into `results/compression.txt` |
 | `make offset-seeds` | runs the offset bench over 300 mismatch seeds at tt into `results/offset_seeds.txt` |
@@ -134,16 +135,29 @@ minimum under mismatch (v1_min_mc), each with its best figure.
 | `make model-test` | runs the model's testbench in Icarus and Verilator on every parameter case (`doc/model.rst`) |
 | `make model-params` | runs the model bench at the five corners, copies each corner's fitted parameters to `model/params/CORNER.txt` and writes `results/model.txt` (`MODEL_JOBS` corners at once, four simulations each) |
 
+## Known issues
+
+- The sign-off DRC does not check rule licon.15 of the kit, npc enclosing each poly contact by
+  0.1 um. Its KLayout deck, `sky130A_mr.drc`, checks npc round poly contacts only inside
+  areaid:core (licon.6), and the kit's Magic rules read GDS with `ignore NPC` and take npc as made
+  round every contact. `make licon15` checks that one rule in the five drawn blocks, and `make
+  test` runs it; on this commit it found no short enclosure among the 190, 137, 126, 88 and 72
+  poly contacts of the core, LO buffer, N and P generators and IF buffer.
+- Run outside CI on this commit, the kit's other KLayout deck, `sky130A.lydrc`, with its front-end
+  rules switched on in a copy, finds no licon.15 fault but marks licon.7, licon.12, capm.10, m3.3ab and
+  m4.5ab in some of the five blocks, where the sign-off DRC finds nothing. Those marks have not
+  been sorted into faults of the layout and faults of that deck, and no check here runs that deck.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `petfold` with its wire-load estimates |
 | `benches/` | ngspice testbenches, the shared source and match includes, and the measurement scripts |
-| `layout/` | one klayout.db script for each drawn block, their shared drawing helpers, and the script that draws the pictures |
+| `layout/` | one klayout.db script for each drawn block, their shared drawing helpers, the licon.15 check `licon15.py`, and the script that draws the pictures |
 | `model/` | the real-number model, its record driver and its testbench, and in `params/` the parameters that the model bench fitted at each corner |
 | `signoff/` | `petfold.toml`, the locked limits it includes, one configuration for each drawn block alone (`core`, `lobuf`, `bias`, `ifbuf`), and the pending list |
-| `tests/` | tests of the measurement scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement scripts and of the licon.15 check, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, its plots and `plots.py` that draws them, design notes, the design review table, the core layout picture and one note for each design failure |
 | `results/` | recorded sweeps, each with the command that wrote it |
 
