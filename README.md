@@ -141,10 +141,11 @@ minimum under mismatch (v1_min_mc), each with its best figure.
   0.1 um. Its KLayout deck, `sky130A_mr.drc`, checks npc round poly contacts only inside
   areaid:core (licon.6), and the kit's Magic rules read GDS with `ignore NPC` and take npc as made
   round every contact. `make licon15` checks that one rule in the five drawn blocks, and `make
-  test` runs it; on this commit it found no short enclosure among the 190, 137, 126, 88 and 72
-  poly contacts of the core, LO buffer, N and P generators and IF buffer.
-- Run outside CI on this commit, the kit's other KLayout deck, `sky130A.lydrc`, with its front-end
-  rules switched on in a copy, finds no licon.15 fault but marks licon.7, licon.12, capm.10, m3.3ab and
+  test` runs it; in `.ci/run` on a clean clone on 2026-12-26 it found no short enclosure among
+  the 190, 137, 126, 88 and 72 poly contacts of the core, LO buffer, N and P generators and IF
+  buffer (`doc/failures/lobuf-layout-npc.rst` gives the one it found before).
+- Run outside CI on 2026-12-26 on the same layouts, the kit's other KLayout deck, `sky130A.lydrc`,
+  with its front-end rules switched on in a copy, finds no licon.15 fault but marks licon.7, licon.12, capm.10, m3.3ab and
   m4.5ab in some of the five blocks, where the sign-off DRC finds nothing. Those marks have not
   been sorted into faults of the layout and faults of that deck, and no check here runs that deck.
 
